@@ -19,9 +19,9 @@ proc node {net} {
     set net [string trim $net]
     set net [string trimleft $net \\]
     set net [string trim $net]
-    if {[regexp {^gain\[(\d)\]$} $net -> bit]} { return GAIN$bit }
-    if {[regexp {^tap\[(\d)\]$} $net -> bit]} { return T$bit }
-    if {[regexp {^shunt\[(\d)\]$} $net -> bit]} { return S$bit }
+    if {[regexp {^gain\[([0-2])\]$} $net -> bit]} { return GAIN$bit }
+    if {[regexp {^tap\[([0-5])\]$} $net -> bit]} { return T$bit }
+    if {[regexp {^shunt\[([0-4])\]$} $net -> bit]} { return S$bit }
     if {$net eq "hpsel"} { return HPSEL }
     if {$net eq "hi"} { return HI }
     if {[regexp {^_(\d+)_$} $net -> number]} { return net$number }

@@ -1,0 +1,131 @@
+amidcoc DCOC amplifier loops: differential loop through C0 and CMFB loop
+.option num_threads=1
+
+.param code=0 range=0
+
+VDD vdd 0 {vdd}
+VMID mid 0 {vdd/2}
+IBIAS vdd ibias 10u
+
+* 1 kOhm differential source, 20 mV offset
+VCM cm 0 {vdd/2}
+VSP emfp cm 10m
+VSN emfn cm -10m
+RSP emfp inp 500
+RSN emfn inn 500
+
+* digital pins through 1 kOhm
+VG0 g0 0 {vdd*(code-2*floor(code/2))}
+VG1 g1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VG2 g2 0 {vdd*floor(code/4)}
+VHP hp 0 {vdd*range}
+RG0 g0 gain0 1k
+RG1 g1 gain1 1k
+RG2 g2 gain2 1k
+RHP hp hpsel 1k
+
+* the instances of amidcoc, with probes at A2's inputs and at its CMFB reference
+XBIAS vdd 0 ibias vcm ib_ota ib_a2 ib_rep settle amidcoc_bias
+XCTRL vdd 0 gain0 gain1 gain2 hpsel t0 t1 t2 t3 t4 t5 s0 s1 s2 s3 s4 hi amidcoc_ctrl
+XGAIN 0 inp inn outp outn aip ain tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
++ t0 t1 t2 t3 t4 t5 s0 s1 s2 s3 s4 amidcoc_gain_network
+XOTA vdd 0 ain aip outp outn vcm ib_ota amidcoc_ota
+XCHAIN 0 outp outn xp xn vgc hi settle amidcoc_rc_chain
+XC0 xp xn aop aon amidcoc_c0
+VPP xpa xp dc 0 ac 0
+VPN xna xn dc 0 ac 0
+IPP 0 xp dc 0 ac 0
+IPN 0 xn dc 0 ac 0
+XA2 vdd 0 xpa xna aop aon vcm ib_a2 amidcoc_dcoc_amp
+* CM probe across A2's gate resistor between its sense node and the CMFB pair
+VPC xa2.cmsg xa2.cms dc 0 ac 0
+IPC 0 xa2.cms dc 0 ac 0
+XRD 0 aop aon tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
++ t0 t1 t2 t3 t4 t5 amidcoc_rd_network
+XREP vdd 0 vcm ib_rep vgc amidcoc_replica
+
+* loads
+CLP outp 0 1p
+CLN outn 0 1p
+RLP outp mid 20k
+RLN outn mid 20k
+
+.control
+foreach hp 0 1
+  foreach c 0 5
+    alterparam range = $hp
+    alterparam code = $c
+    reset
+
+    * inject a differential voltage in series with A2's inputs
+    alter vpp acmag = 0.5
+    alter vpn acmag = -0.5
+    alter ipp acmag = 0
+    alter ipn acmag = 0
+    ac dec 40 10 1g
+    let tv = -(v(xp)-v(xn))/(v(xpa)-v(xna))
+    set voltrun = $curplot
+
+    * inject a differential current at the X side of the same break
+    alter vpp acmag = 0
+    alter vpn acmag = 0
+    alter ipp acmag = 0.5
+    alter ipn acmag = -0.5
+    ac dec 40 10 1g
+    let ixp = -i(vpp)
+    let ixn = -i(vpn)
+    let ti = -((ixp-0.5)-(ixn+0.5))/(ixp-ixn)
+
+    * combine both injections into the exact loop gain
+    let tvv = {$voltrun}.tv
+    let tdm = (tvv*ti-1)/(tvv+ti+2)
+    let tdm_db = db(tdm)
+    let tdm_deg = 180/pi*cph(tdm)
+    let fdm = -1
+    meas ac fdm when tdm_db=0 cross=last
+    if fdm > 0
+      meas ac phdm find tdm_deg at=fdm
+      let pm_dm_deg = 180+phdm-360*floor((phdm+360)/360)
+      let ugf_dm_mhz = fdm/1e6
+    else
+      let pm_dm_deg = -999
+      let ugf_dm_mhz = -999
+    end
+    echo "pm_dm_deg = $&pm_dm_deg"
+    echo "ugf_dm_mhz = $&ugf_dm_mhz"
+
+    * inject a voltage between A2's CM sense node and its CMFB pair
+    alter ipp acmag = 0
+    alter ipn acmag = 0
+    alter vpc acmag = 1
+    ac dec 40 10 1g
+    let tv = -v(xa2.cms)/v(xa2.cmsg)
+    set voltrun = $curplot
+
+    * inject a current at the sense side
+    alter vpc acmag = 0
+    alter ipc acmag = 1
+    ac dec 40 10 1g
+    let ix = -i(vpc)
+    let ti = -(ix-1)/ix
+    let tvv = {$voltrun}.tv
+    let tcm = (tvv*ti-1)/(tvv+ti+2)
+    let tcm_db = db(tcm)
+    let tcm_deg = 180/pi*cph(tcm)
+    let fcm = -1
+    meas ac fcm when tcm_db=0 cross=last
+    if fcm > 0
+      meas ac phcm find tcm_deg at=fcm
+      let pm_cm_deg = 180+phcm-360*floor((phcm+360)/360)
+      let ugf_cm_mhz = fcm/1e6
+    else
+      let pm_cm_deg = -999
+      let ugf_cm_mhz = -999
+    end
+    alter ipc acmag = 0
+    echo "pm_cm_deg = $&pm_cm_deg"
+    echo "ugf_cm_mhz = $&ugf_cm_mhz"
+  end
+end
+.endc
+.end

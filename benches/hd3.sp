@@ -1,0 +1,72 @@
+amidcoc distortion bench: 200 kHz at 0.8 Vpp differential output, 30 dB, both ranges
+.include cells/amidcoc.spice
+.option num_threads=1
+
+.param range=0 ftone=200k tstop=300u
+
+* 19.1 mV peak at the source gives 12.65 mV at the pins and 0.4 V peak at the output
+.param atone=19.1m
+
+VDD vdd 0 {vdd}
+VMID mid 0 {vdd/2}
+IBIAS vdd ibias 10u
+
+* 1 kOhm differential source, 20 mV offset and the tone
+VCM cm 0 {vdd/2}
+VSP emfp cm SIN(10m {atone} {ftone})
+VSN emfn cm SIN(-10m {-atone} {ftone})
+RSP emfp inp 500
+RSN emfn inn 500
+
+* digital pins: GAIN = 5, HPSEL from range, through 1 kOhm
+VHIGH high 0 {vdd}
+VHP hp 0 {vdd*range}
+RG0 high gain0 1k
+RG1 0 gain1 1k
+RG2 high gain2 1k
+RHP hp hpsel 1k
+
+XDUT vdd 0 inp inn outp outn ibias gain0 gain1 gain2 hpsel amidcoc
+
+* loads
+CLP outp 0 1p
+CLN outn 0 1p
+RLP outp mid 20k
+RLN outn mid 20k
+
+* demodulators at the tone and its third harmonic, bench only
+B1S d1s 0 V = v(outp,outn)*sin(6.283185307*ftone*time)
+B1C d1c 0 V = v(outp,outn)*cos(6.283185307*ftone*time)
+B3S d3s 0 V = v(outp,outn)*sin(3*6.283185307*ftone*time)
+B3C d3c 0 V = v(outp,outn)*cos(3*6.283185307*ftone*time)
+
+.save v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.xa2.tail) v(d1s) v(d1c) v(d3s) v(d3c)
+
+.control
+foreach hp 0 1
+  alterparam range = $hp
+  reset
+  tran 20n 300u 0 20n
+  meas tran h1s integ v(d1s) from=250u to=300u
+  meas tran h1c integ v(d1c) from=250u to=300u
+  meas tran h3s integ v(d3s) from=250u to=300u
+  meas tran h3c integ v(d3c) from=250u to=300u
+  let outcm_v = (v(outp)+v(outn))/2
+  let xcm_v = (v(xdut.xp)+v(xdut.xn))/2
+  let offset_v = v(outp)-v(outn)
+  meas tran outcm avg outcm_v from=250u to=300u
+  meas tran xcm avg xcm_v from=250u to=300u
+  meas tran offset avg offset_v from=250u to=300u
+  meas tran a2_tail_v min v(xdut.xa2.tail) from=250u to=300u
+  let suppression_db = 20*log10(sqrt(h1s^2+h1c^2)/sqrt(h3s^2+h3c^2))
+  let out_vpp = 4*sqrt(h1s^2+h1c^2)/50u
+  let x_shift_mv = (outcm - xcm)*1000
+  let offset_mv = abs(offset)*1000
+  echo "suppression_db = $&suppression_db"
+  echo "out_vpp = $&out_vpp"
+  echo "x_shift_mv = $&x_shift_mv"
+  echo "offset_mv = $&offset_mv"
+  echo "a2_tail_v = $&a2_tail_v"
+end
+.endc
+.end

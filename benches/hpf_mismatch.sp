@@ -1,0 +1,56 @@
+amidcoc high-pass mismatch bench: corner at 0 and 30 dB in both ranges
+.include cells/amidcoc.spice
+.option num_threads=1
+
+.param code=0 range=0
+
+VDD vdd 0 {vdd}
+VMID mid 0 {vdd/2}
+IBIAS vdd ibias 10u
+
+* 1 kOhm differential source, 20 mV offset
+VCM cm 0 {vdd/2}
+VSP emfp cm dc 10m ac 0.5
+VSN emfn cm dc -10m ac -0.5
+RSP emfp inp 500
+RSN emfn inn 500
+
+* digital pins through 1 kOhm
+VG0 g0 0 {vdd*(code-2*floor(code/2))}
+VG1 g1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VG2 g2 0 {vdd*floor(code/4)}
+VHP hp 0 {vdd*range}
+RG0 g0 gain0 1k
+RG1 g1 gain1 1k
+RG2 g2 gain2 1k
+RHP hp hpsel 1k
+
+XDUT vdd 0 inp inn outp outn ibias gain0 gain1 gain2 hpsel amidcoc
+
+* loads
+CLP outp 0 1p
+CLN outn 0 1p
+RLP outp mid 20k
+RLN outn mid 20k
+
+.control
+foreach hp 0 1
+  foreach c 0 5
+    alterparam range = $hp
+    alterparam code = $c
+    reset
+    ac dec 40 20 1meg
+    let h = db(v(outp,outn)/v(inp,inn))
+    meas ac pass find h at=100k
+    let edge = pass - 3
+    meas ac corner when h=edge cross=1
+    let corner_khz = corner/1000
+    if $hp = 0
+      echo "low_khz = $&corner_khz"
+    else
+      echo "high_khz = $&corner_khz"
+    end
+  end
+end
+.endc
+.end

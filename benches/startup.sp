@@ -1,0 +1,135 @@
+amidcoc start-up bench: supply ramp to every watched node within 1% of its operating point
+.include cells/amidcoc.spice
+.option num_threads=1
+
+.param ramp=10u code=0 range=0
+
+* supply and bias, ramped together; the dc values serve the reference operating point
+VDD vdd 0 dc {vdd} PWL(0 0 {ramp} {vdd})
+VMID mid 0 dc {vdd/2} PWL(0 0 {ramp} {vdd/2})
+IBIAS vdd ibias dc 10u PWL(0 0 {ramp} 10u)
+
+* 1 kOhm differential source at VDD/2 with 20 mV offset
+VCMS cms 0 dc {vdd/2} PWL(0 0 {ramp} {vdd/2})
+VSP emfp cms 10m
+VSN emfn cms -10m
+RSP emfp inp 500
+RSN emfn inn 500
+
+* digital pins through 1 kOhm, rising with the supply
+VG0 g0 0 dc {vdd*(code-2*floor(code/2))} PWL(0 0 {ramp} {vdd*(code-2*floor(code/2))})
+VG1 g1 0 dc {vdd*(floor(code/2)-2*floor(code/4))} PWL(0 0 {ramp} {vdd*(floor(code/2)-2*floor(code/4))})
+VG2 g2 0 dc {vdd*floor(code/4)} PWL(0 0 {ramp} {vdd*floor(code/4)})
+VHP hp 0 dc {vdd*range} PWL(0 0 {ramp} {vdd*range})
+RG0 g0 gain0 1k
+RG1 g1 gain1 1k
+RG2 g2 gain2 1k
+RHP hp hpsel 1k
+
+XDUT vdd 0 inp inn outp outn ibias gain0 gain1 gain2 hpsel amidcoc
+
+* loads
+CLP outp 0 1p
+CLN outn 0 1p
+RLP outp mid 20k
+RLN outn mid 20k
+
+.save v(vdd) v(outp) v(outn) v(xdut.aop) v(xdut.aon) v(xdut.vgc) v(xdut.vcm)
++ v(xdut.xota.gate) v(xdut.xa2.cmg) v(xdut.settle) v(xdut.xp) v(xdut.xn)
+
+.control
+set num_threads=1
+* watched nodes: VGC, the OTA's and A2's CMFB controls, VCM, both outputs, A2's outputs
+set nodes = ( xdut.vgc xdut.xota.gate xdut.xa2.cmg xdut.vcm outp outn xdut.aop xdut.aon )
+
+foreach hp 0 1
+  foreach c 0 5
+    alterparam range = $hp
+    alterparam code = $c
+    reset
+
+    * reference operating point of the same circuit at the full supply
+    op
+    let fin = vector(8)
+    let k = 0
+    foreach node $nodes
+      let fin[$&k] = v($node)
+      let k = k + 1
+    end
+    set opplot = $curplot
+
+    * check that the reference is the working state
+    let ocm = (v(outp) + v(outn))/2 - v(xdut.vcm)
+    let odm = v(outp) - v(outn)
+    let vcm_err = v(xdut.vcm) - v(vdd)/2
+    let a2cm = (v(xdut.aop) + v(xdut.aon))/2 - v(xdut.vcm)
+    let suspect = 0
+    if abs(ocm) > 20m
+      let suspect = 1
+    end
+    if abs(odm) > 50m
+      let suspect = 1
+    end
+    if abs(vcm_err) > 10m
+      let suspect = 1
+    end
+    if abs(a2cm) > 0.2
+      let suspect = 1
+    end
+    if v(xdut.vgc) > v(vdd) - 0.05
+      let suspect = 1
+    end
+    if suspect > 0
+      echo "startup: hpsel $hp gain $c: the reference operating point is not the working state"
+      echo "op_ocm = $&ocm, op_odm = $&odm, op_vcm_err = $&vcm_err, op_a2cm = $&a2cm"
+    end
+
+    * power-up from every node at 0 V, X included
+    * A run that stops early leaves vend at 1e3 and counts as locked.
+    tran 20n 120u 0 50n uic
+    let fin = {$opplot}.fin
+    let k = 0
+    let last = 0
+    let locked = {$opplot}.suspect
+    foreach node $nodes
+      let f = fin[$&k]
+      let band = 0.01*abs(f)
+      let up = f + band
+      let down = f - band
+      let tup = 0
+      meas tran tup when v($node)=$&up cross=last
+      let tdown = 0
+      meas tran tdown when v($node)=$&down cross=last
+      let vend = 1e3
+      meas tran vend find v($node) at=120u
+      if tup > last
+        let last = tup
+      end
+      if tdown > last
+        let last = tdown
+      end
+      if abs(vend - f) > band
+        let locked = 1
+        echo "startup: hpsel $hp gain $c: $node ends at $&vend V, its operating point is $&f V"
+      end
+      let k = k + 1
+    end
+
+    * settle pulse, from the start of the ramp
+    let tpulse = 0
+    meas tran tpulse when v(xdut.settle)={vdd/2} fall=1 td=10u
+    let pulse_us = (tpulse - 10u)*1e6
+    echo "settle_pulse_us = $&pulse_us"
+
+    * time from the start of the ramp; a node that never reaches its value reads 1e4 us
+    let settle_us = last*1e6
+    if locked > 0
+      let settle_us = 1e4
+    end
+    echo "hpsel $hp gain $c"
+    echo "settle_us = $&settle_us"
+    destroy all
+  end
+end
+.endc
+.end

@@ -1,0 +1,137 @@
+* amidcoc main OTA
+
+.subckt amidcoc_ota VDD VSS VIP VIM VOP VOM VCM IBN
+
+* bias input
+* 10 uA at 2 uA/sq; every nMOS copy is a whole number of these 5 um fingers
+XMB IBN IBN VSS VSS sg13_lv_nmos w=5u l=1u ng=1 ad=1.45p as=1.45p pd=10.6u ps=10.6u
+
+* booster bias
+* 2.5 uA into the pMOS diode whose copies load the boosters
+XMGS BOOSTB IBN VSS VSS sg13_lv_nmos w=2.5u l=2u ng=1 ad=0.725p as=0.725p pd=5.58u ps=5.58u
+XMGD BOOSTB BOOSTB VDD VDD sg13_lv_pmos w=2.5u l=2u ng=1 ad=0.725p as=0.725p pd=5.58u ps=5.58u
+
+* pMOS cascode bias
+* about 5 uA into a high-density diode
+XMBP VPC IBN VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1 ad=0.725p as=0.725p pd=5.58u ps=5.58u
+* W/L of 0.4, so VPC sits the loads' saturation voltage below the cascodes' gate need
+XMPD VPC VPC VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1 ad=0.232p as=0.232p pd=2.18u ps=2.18u
+
+* sink cascode bias
+* A copy of the sink cascode's Vgs above 0.15 V of rppd, so the sinks keep that much drain voltage.
+* 100 kOhm from VDD, about 5 uA
+XRSB VDD VSC VSS rppd w=0.5u l=195.7u b=0
+* 2 uA/sq at 5 uA, the cascodes' density
+XMSD VSC VSC SCR VSS sg13_lv_nmos w=2.5u l=1u ng=1 ad=0.725p as=0.725p pd=5.58u ps=5.58u
+* 30 kOhm
+XRSC SCR VSS VSS rppd w=0.5u l=58.6u b=0
+
+* input pair and tail
+* 230 uA, 23 units, for the pair and its two reference fingers
+XMT TAIL IBN VSS VSS sg13_lv_nmos w=115u l=1u ng=23 ad=33.4p as=33.4p pd=243.3u ps=243.3u
+* 16 fingers at 0.7 uA/sq: gm near 2.2 mS, and a low Vgs for the tail's headroom
+XM1 CASP VIP TAIL VSS sg13_lv_nmos w=160u l=1u ng=16 ad=46.4p as=46.4p pd=329.3u ps=329.3u
+XM2 CASN VIM TAIL VSS sg13_lv_nmos w=160u l=1u ng=16 ad=46.4p as=46.4p pd=329.3u ps=329.3u
+
+* nMOS cascodes
+* 1 uA/sq
+XMCP FIRSTP BOOSTP CASP VSS sg13_lv_nmos w=120u l=1u ng=16 ad=34.8p as=34.8p pd=249.3u ps=249.3u
+XMCN FIRSTN BOOSTN CASN VSS sg13_lv_nmos w=120u l=1u ng=16 ad=34.8p as=34.8p pd=249.3u ps=249.3u
+
+* cascode boosters
+* Each booster holds its pair drain one Vgs above the tail and drives its cascode gate, which
+* multiplies the cascode's output resistance by its own gain of about 30.
+* 0.5 uA at 0.025 uA/sq: about 0.2 V of Vgs, the pair's drain voltage
+XMGP BOOSTP CASP TAIL VSS sg13_lv_nmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=41.2u ps=41.2u
+XMGN BOOSTN CASN TAIL VSS sg13_lv_nmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=41.2u ps=41.2u
+* a fifth of XMGD, 0.5 uA
+XMGLP BOOSTP BOOSTB VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMGLN BOOSTN BOOSTB VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+
+* pMOS cascodes
+* 0.5 uA/sq for a low saturation voltage
+XMPCP FIRSTP VPC LOADP VDD sg13_lv_pmos w=112u l=0.5u ng=16 ad=32.5p as=32.5p pd=233.3u ps=233.3u
+XMPCN FIRSTN VPC LOADN VDD sg13_lv_pmos w=112u l=0.5u ng=16 ad=32.5p as=32.5p pd=233.3u ps=233.3u
+
+* loads under CMFB control
+* 1.5 uA/sq: a small gate capacitance on GATE and a low gm for noise
+XMLP LOADP GATE VDD VDD sg13_lv_pmos w=54.4u l=0.5u ng=16 ad=15.8p as=15.8p pd=118u ps=118u
+XMLN LOADN GATE VDD VDD sg13_lv_pmos w=54.4u l=0.5u ng=16 ad=15.8p as=15.8p pd=118u ps=118u
+
+* load reference
+* A seventeenth finger of each pair device and its cascode, drains joined. Their sum carries the
+* first stage's common-mode current and no differential signal, and the cascoded diode turns it
+* into the load gate voltage. With the CMFB pair balanced the loads then carry exactly the
+* pair's current, and a starved pair starves its own loads.
+* one pair finger each
+XMRP REFC VIP TAIL VSS sg13_lv_nmos w=10u l=1u ng=1 ad=2.9p as=2.9p pd=20.6u ps=20.6u
+XMRN REFC VIM TAIL VSS sg13_lv_nmos w=10u l=1u ng=1 ad=2.9p as=2.9p pd=20.6u ps=20.6u
+* two cascode fingers, boosted like the main ones so that REFC sits at the pair drain voltage
+XMRC GATE BOOSTR REFC VSS sg13_lv_nmos w=15u l=1u ng=2 ad=4.35p as=4.35p pd=31.2u ps=31.2u
+XMGR BOOSTR REFC TAIL VSS sg13_lv_nmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=41.2u ps=41.2u
+XMGLR BOOSTR BOOSTB VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* two fingers each of a pMOS cascode and a load: an eighth of one side
+XMPGC GATE VPC LOADREF VDD sg13_lv_pmos w=14u l=0.5u ng=2 ad=4.06p as=4.06p pd=29.2u ps=29.2u
+XMPG LOADREF GATE VDD VDD sg13_lv_pmos w=6.8u l=0.5u ng=2 ad=1.97p as=1.97p pd=14.8u ps=14.8u
+
+* pull-down bleeds
+* 2 uA each through the cascodes. With both outputs near VSS the pair and its reference starve,
+* the CMFB turns the loads off, and the bleeds pull the first stage down, which lifts the outputs.
+XMBLP CASP IBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMBLN CASN IBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* an eighth of a bleed on the reference, so the loads also carry the bleed current
+XMBLR REFC IBN VSS VSS sg13_lv_nmos w=1u l=12u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* output stage
+* 100 uA at 1 uA/sq
+XMOP VOP FIRSTP VDD VDD sg13_lv_pmos w=50u l=0.5u ng=6 ad=14.5p as=14.5p pd=103.5u ps=103.5u
+XMON VOM FIRSTN VDD VDD sg13_lv_pmos w=50u l=0.5u ng=6 ad=14.5p as=14.5p pd=103.5u ps=103.5u
+* sink cascodes, 2 uA/sq
+XMQP VOP VSC SINKP VSS sg13_lv_nmos w=50u l=1u ng=10 ad=14.5p as=14.5p pd=105.8u ps=105.8u
+XMQN VOM VSC SINKN VSS sg13_lv_nmos w=50u l=1u ng=10 ad=14.5p as=14.5p pd=105.8u ps=105.8u
+* 100 uA, 10 units
+XMSP SINKP IBN VSS VSS sg13_lv_nmos w=50u l=1u ng=10 ad=14.5p as=14.5p pd=105.8u ps=105.8u
+XMSN SINKN IBN VSS VSS sg13_lv_nmos w=50u l=1u ng=10 ad=14.5p as=14.5p pd=105.8u ps=105.8u
+
+* Miller compensation
+* 1.2 kOhm, near 1/gm of the output device
+XRZP FIRSTP ZEROP VSS rppd w=2u l=9.0u b=0
+XRZN FIRSTN ZERON VSS rppd w=2u l=9.0u b=0
+* 2.2 pF: gm/Cc near 100 MHz at slow_hot; bottom plate on the output
+XCMP ZEROP VOP cap_cmim w=35.5u l=35.5u
+XCMN ZERON VOM cap_cmim w=35.5u l=35.5u
+
+* output common-mode sense
+* SENSE divides between the output common mode and VCM, so the CMFB pair sees a tenth of the
+* error and the loop crosses near 20 MHz.
+* 200 kOhm each from the outputs, twenty times the output load
+XRSP VOP SENSE VSS rppd w=0.5u l=391.5u b=0
+XRSN VOM SENSE VSS rppd w=0.5u l=391.5u b=0
+* 11 kOhm to VCM: a tenth of the error
+XRSA SENSE VCM VSS rppd w=0.5u l=21.4u b=0
+* 50 fF each and 0.9 pF to VCM, less the pair's gate, keep the divider flat
+XCSP SENSE VOP cap_cmim w=5.7u l=5.7u
+XCSN SENSE VOM cap_cmim w=5.7u l=5.7u
+XCSA SENSE VCM cap_cmim w=24u l=24u
+
+* CMFB amplifier
+* GATE takes the difference of the two drain currents, so the pair's common-mode response
+* cancels and the reference side needs no diode of its own at GATE.
+* 20 uA, 2 units
+XMCT CMTAIL IBN VSS VSS sg13_lv_nmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u
+* 0.3 uA/sq, large for a low offset at the divided sense
+XMCS GATE SENSE CMTAIL VSS sg13_lv_nmos w=16u l=2u ng=2 ad=4.64p as=4.64p pd=33.2u ps=33.2u
+XMCR REFD VCM CMTAIL VSS sg13_lv_nmos w=16u l=2u ng=2 ad=4.64p as=4.64p pd=33.2u ps=33.2u
+* reference side diode and its copy into GATE, at the loads' density for equal drain voltages
+XMPR REFD REFD VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.45p as=1.45p pd=10.6u ps=10.6u
+XMPM GATE REFD VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.45p as=1.45p pd=10.6u ps=10.6u
+
+* wire loads
+XCWP VOP VSS cparasitic c=60f
+XCWN VOM VSS cparasitic c=60f
+XCFP FIRSTP VSS cparasitic c=15f
+XCFN FIRSTN VSS cparasitic c=15f
+XCWG GATE VSS cparasitic c=20f
+XCWS SENSE VSS cparasitic c=10f
+
+.ends amidcoc_ota

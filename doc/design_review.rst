@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before design work began, and a second set of cases was raised against the
+plan and the specification later. Each row gives the failing case, its severity, the fix taken (or
+the reason for none) and the test or run that covers it. A row whose test belongs to a part that is
+not built yet says so, and that part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - Rd drawn into the OTA inputs returns the cancellation current through the tap switch, so
+       the injection gain becomes 1 + Ron/(Ra || Rb) (1.35 at 30 dB) and the corner moves with gain.
+     - serious
+     - Rd injects into the tap node on the string side of the tap switch. The differential shunts
+       sit on the string side too, so a tap switch carries only the OTA's gate current.
+     - ``hpf`` at all six gains in both ranges, every corner: ``low_khz``, ``high_khz``,
+       ``spread_low`` and ``spread_high`` (largest to smallest corner across gains) and
+       ``tap_share_pct`` (AC current in the tap switch over the injection current, at the corner).
+   * - Mid-supply switches at slow_cold: a minimum-length switch has ten times its typical
+       resistance, which breaks the OTA margin (shunt), the 0 dB corner (Rd) or the noise (tap).
+     - serious
+     - Every switch is 1 um long and sized at its worst corner. The switch resistance is highest at
+       slow_hot, not slow_cold (mobility falls faster with heat than the threshold does), so the
+       sizes hold there. The typical Ron of the shunt and Rd switches is taken off their resistors.
+     - ``ota_loop`` prints ``ron_tap_ohm`` and ``ron_shunt_ohm``, ``hpf`` prints ``ron_rd_ohm``,
+       ``noise`` prints ``ron_tap_ohm``; all run at every corner with the 0 dB low-range case.
+   * - VGC headroom: with a 0.5 V threshold the chain needs VGC above VDD at slow_cold.
+     - serious
+     - Chain devices are at least 4 um long, MR1 sits symmetrically about VCM with at most 50 mV
+       across it, and the replica amplifier's output reaches VDD - 0.12 V.
+     - ``replica_loop`` at every corner prints ``vgc_v``, ``headroom_v``, ``rc_mohm`` and
+       ``rc_high_mohm`` (from a DC test current) and the margin; ``hpf`` at slow_hot and slow_cold.
+   * - The chain rectifies a 0.8 Vpp output swing, so X settles 50 to 100 mV below the output's
+       level and starves an nMOS tail in A2 at slow_cold.
+     - serious
+     - A2 keeps an nMOS pair at L = 2 um, whose range reaches VCM - 0.1 V at slow_cold. A pMOS pair
+       was not taken: its tail would need more than the 1.08 V supply.
+     - ``hd3`` in both ranges at every corner prints ``x_shift_mv``, ``a2_tail_v`` (the lowest voltage on A2's tail) and the
+       offset with the tone (``offset_mv``).
+   * - X's common mode reaches its level only through Rc (about 185 us in the low range), and A2's
+       outputs low at 0 dB pull the OTA's input common mode to about 0.36 V.
+     - serious
+     - A settle pulse from ``amidcoc_bias`` closes a bypass that leaves a hundredth of each chain
+       for about 20 us after power-up. A2's CMFB pulls its outputs to VCM with its input pair off.
+     - ``startup`` from X at 0 V at HPSEL 0 and 1 and GAIN 0 and 5; ``dcoc_loop`` in the settle
+       mode.
+   * - Leakage at X was budgeted at 15 pA; the kit's gate current is 28 pA at typical and 181 pA
+       at ff and 85 C.
+     - minor
+     - The offset budget carries 10% of 0.2 nA times Rc as its side-to-side term.
+     - ``offset`` prints both ranges and ``x_minus_out_p_mv``, ``x_minus_out_n_mv``.
+   * - The worst of 30 samples was budgeted at 2.5 sigma.
+     - minor
+     - Budgeted at 3.2 sigma.
+     - ``residual_offset`` itself, 30 samples at every corner.
+   * - rppd's temperature coefficient was left out of the corner's spread.
+     - minor
+     - The budget carries it.
+     - ``hpf`` at slow_hot.
+   * - The DCOC polarity was ambiguous and could be read as positive feedback around A2.
+     - minor
+     - Every connection and sign is fixed in ``amidcoc`` (C0 from A2's inverting output to the
+       non-inverting input's X node, Rd from A2's non-inverting output to tap P).
+     - ``dcoc_loop`` prints ``phase_lf_deg``; the ``offset`` operating point shows millivolts.
+   * - The main bench's gain reference: the source EMF is 3.6 dB above the pins at 30 dB.
+     - minor
+     - ``main.gain_error_db`` is taken from the input pins.
+     - ``main`` itself.
+   * - A gain step while running kicks the output by the change of gain times the input offset.
+     - minor
+     - The datasheet states it, and the model's settling records include a gain step.
+     - Not run yet: the model and the datasheet are pending.
+   * - A2's swing caps the correctable offset near 26 mV at the source at slow_cold.
+     - minor
+     - The datasheet states the ceiling.
+     - Not run yet: the offset bench at 26 mV at slow_cold, outside CI, is pending with the
+       crossings.
+   * - A floating GAIN or HPSEL pin leaves the decoder's gates at mid-supply.
+     - minor
+     - The pins are specified as driven.
+     - Not run yet: the decoder's reset test is pending.
+   * - The OTA's tail at slow_cold (checked, no fault: about 0.13 V left at VDD/2).
+     - none
+     - None needed.
+     - ``bandwidth`` and ``ota_loop`` at slow_cold.
+   * - The bandwidth budget took the 500 Ohm source into the feedback factor, but the
+       specification takes gain from the input pins, where it drops out (0.030 instead of 0.044
+       at 30 dB, so 60 MHz of GBW gives only 1.8 MHz).
+     - serious
+     - ``bandwidth`` measures V(OUTP,OUTN)/V(INP,INN) at the pins, and the OTA is sized for at
+       least 85 MHz of GBW at slow_hot.
+     - ``bandwidth_30db`` at every corner.
+   * - The high-pass corner depends on the replica's matching (MR1 against the chain, the replica
+       amplifier's offset, the OTA's output common mode), but only the offset row draws mismatch.
+     - serious
+     - Project rows ``hp_corner_low_mismatch`` and ``hp_corner_high_mismatch`` run the corner at 0
+       and 30 dB with 30 fixed-seed mismatch samples at every corner.
+     - ``hpf_mismatch``.
+   * - The start-up row times each node to its own final value, so a circuit that locks with its
+       outputs low (GAIN 0, slow_cold, input pair starved) still passes.
+     - serious
+     - ``startup`` takes its final values from the correct operating point at the corner and
+       watches OUTP, OUTN and A2's outputs too. The OTA's CMFB recovers from low outputs.
+     - ``startup`` at every corner.

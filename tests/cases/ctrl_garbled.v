@@ -1,0 +1,1 @@
+garbled line with no cell (
