@@ -24,7 +24,7 @@ RG1 g1 gain1 1k
 RG2 g2 gain2 1k
 RHP hp hpsel 1k
 
-* the instances of amidcoc, with probes at A2's inputs and at its CMFB reference
+* the instances of amidcoc, with probes at A2's inputs and inside its CMFB loop
 XBIAS vdd 0 ibias vcm ib_ota ib_a2 ib_rep settle amidcoc_bias
 XCTRL vdd 0 gain0 gain1 gain2 hpsel t0 t1 t2 t3 t4 t5 s0 s1 s2 s3 s4 hi amidcoc_ctrl
 XGAIN 0 inp inn outp outn aip ain tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
@@ -37,9 +37,10 @@ VPN xna xn dc 0 ac 0
 IPP 0 xp dc 0 ac 0
 IPN 0 xn dc 0 ac 0
 XA2 vdd 0 xpa xna aop aon vcm ib_a2 amidcoc_dcoc_amp
-* CM probe across A2's gate resistor between its sense node and the CMFB pair
-VPC xa2.cmsg xa2.cms dc 0 ac 0
-IPC 0 xa2.cms dc 0 ac 0
+* The CM probe reaches A2's inner nets SENSE and SENSEG by name. It sits across the gate
+* resistor between them, which it shorts, so neither run sees that resistor.
+VPC xa2.senseg xa2.sense dc 0 ac 0
+IPC 0 xa2.sense dc 0 ac 0
 XRD 0 aop aon tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
 + t0 t1 t2 t3 t4 t5 amidcoc_rd_network
 XREP vdd 0 vcm ib_rep vgc amidcoc_replica
@@ -99,7 +100,7 @@ foreach hp 0 1
     alter ipn acmag = 0
     alter vpc acmag = 1
     ac dec 40 10 1g
-    let tv = -v(xa2.cms)/v(xa2.cmsg)
+    let tv = -v(xa2.sense)/v(xa2.senseg)
     set voltrun = $curplot
 
     * inject a current at the sense side

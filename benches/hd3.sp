@@ -2,10 +2,11 @@ amidcoc distortion bench: 200 kHz at 0.8 Vpp differential output, 30 dB, both ra
 .include cells/amidcoc.spice
 .option num_threads=1
 
-.param range=0 ftone=200k tstop=300u
+.param range=0 ftone=200k
 
-* 19.1 mV peak at the source gives 12.65 mV at the pins and 0.4 V peak at the output
-.param atone=19.1m
+* 9.55 mV peak a leg (19.1 mV differential) at the source gives 12.65 mV at the pins and
+* 0.4 V peak (0.8 Vpp) differential at the output
+.param atone=9.55m
 
 VDD vdd 0 {vdd}
 VMID mid 0 {vdd/2}
@@ -46,18 +47,18 @@ B3C d3c 0 V = v(outp,outn)*cos(3*6.283185307*ftone*time)
 foreach hp 0 1
   alterparam range = $hp
   reset
-  tran 20n 300u 0 20n
-  meas tran h1s integ v(d1s) from=250u to=300u
-  meas tran h1c integ v(d1c) from=250u to=300u
-  meas tran h3s integ v(d3s) from=250u to=300u
-  meas tran h3c integ v(d3c) from=250u to=300u
+  tran 50n 250u 0 50n
+  meas tran h1s integ v(d1s) from=200u to=250u
+  meas tran h1c integ v(d1c) from=200u to=250u
+  meas tran h3s integ v(d3s) from=200u to=250u
+  meas tran h3c integ v(d3c) from=200u to=250u
   let outcm_v = (v(outp)+v(outn))/2
   let xcm_v = (v(xdut.xp)+v(xdut.xn))/2
   let offset_v = v(outp)-v(outn)
-  meas tran outcm avg outcm_v from=250u to=300u
-  meas tran xcm avg xcm_v from=250u to=300u
-  meas tran offset avg offset_v from=250u to=300u
-  meas tran a2_tail_v min v(xdut.xa2.tail) from=250u to=300u
+  meas tran outcm avg outcm_v from=200u to=250u
+  meas tran xcm avg xcm_v from=200u to=250u
+  meas tran offset avg offset_v from=200u to=250u
+  meas tran a2_tail_v min v(xdut.xa2.tail) from=200u to=250u
   let suppression_db = 20*log10(sqrt(h1s^2+h1c^2)/sqrt(h3s^2+h3c^2))
   let out_vpp = 4*sqrt(h1s^2+h1c^2)/50u
   let x_shift_mv = (outcm - xcm)*1000

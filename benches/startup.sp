@@ -4,19 +4,19 @@ amidcoc start-up bench: supply ramp to every watched node within 1% of its opera
 
 .param ramp=10u code=0 range=0
 
-* supply and bias, ramped together; the dc values serve the reference operating point
+* ramp the supply and bias together; the dc values serve the reference operating point
 VDD vdd 0 dc {vdd} PWL(0 0 {ramp} {vdd})
 VMID mid 0 dc {vdd/2} PWL(0 0 {ramp} {vdd/2})
 IBIAS vdd ibias dc 10u PWL(0 0 {ramp} 10u)
 
-* 1 kOhm differential source at VDD/2 with 20 mV offset
+* drive a 1 kOhm differential source at VDD/2 with 20 mV offset
 VCMS cms 0 dc {vdd/2} PWL(0 0 {ramp} {vdd/2})
 VSP emfp cms 10m
 VSN emfn cms -10m
 RSP emfp inp 500
 RSN emfn inn 500
 
-* digital pins through 1 kOhm, rising with the supply
+* drive the digital pins through 1 kOhm, rising with the supply
 VG0 g0 0 dc {vdd*(code-2*floor(code/2))} PWL(0 0 {ramp} {vdd*(code-2*floor(code/2))})
 VG1 g1 0 dc {vdd*(floor(code/2)-2*floor(code/4))} PWL(0 0 {ramp} {vdd*(floor(code/2)-2*floor(code/4))})
 VG2 g2 0 dc {vdd*floor(code/4)} PWL(0 0 {ramp} {vdd*floor(code/4)})
@@ -28,19 +28,23 @@ RHP hp hpsel 1k
 
 XDUT vdd 0 inp inn outp outn ibias gain0 gain1 gain2 hpsel amidcoc
 
-* loads
+* load each output
 CLP outp 0 1p
 CLN outn 0 1p
 RLP outp mid 20k
 RLN outn mid 20k
 
+* guess the working state for the reference operating point; the uic transient ignores this
+.nodeset v(xdut.vcm)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xp)={vdd/2} v(xdut.xn)={vdd/2}
++ v(xdut.aop)={vdd/2} v(xdut.aon)={vdd/2} v(xdut.vgc)={vdd-0.2}
+
 .save v(vdd) v(outp) v(outn) v(xdut.aop) v(xdut.aon) v(xdut.vgc) v(xdut.vcm)
-+ v(xdut.xota.gate) v(xdut.xa2.cmg) v(xdut.settle) v(xdut.xp) v(xdut.xn)
++ v(xdut.xota.gate) v(xdut.xa2.cmctrl) v(xdut.settle) v(xdut.xp) v(xdut.xn)
 
 .control
 set num_threads=1
-* watched nodes: VGC, the OTA's and A2's CMFB controls, VCM, both outputs, A2's outputs
-set nodes = ( xdut.vgc xdut.xota.gate xdut.xa2.cmg xdut.vcm outp outn xdut.aop xdut.aon )
+* watch VGC, the OTA's and A2's CMFB controls, VCM, both outputs and A2's outputs
+set nodes = ( xdut.vgc xdut.xota.gate xdut.xa2.cmctrl xdut.vcm outp outn xdut.aop xdut.aon )
 
 foreach hp 0 1
   foreach c 0 5
@@ -48,9 +52,9 @@ foreach hp 0 1
     alterparam code = $c
     reset
 
-    * reference operating point of the same circuit at the full supply
+    * find the reference operating point of the same circuit at the full supply
     op
-    let fin = vector(8)
+    let fin = vector(8)*0 - 1e3
     let k = 0
     foreach node $nodes
       let fin[$&k] = v($node)
@@ -64,27 +68,32 @@ foreach hp 0 1
     let vcm_err = v(xdut.vcm) - v(vdd)/2
     let a2cm = (v(xdut.aop) + v(xdut.aon))/2 - v(xdut.vcm)
     let suspect = 0
+    if abs(v(vdd) - {vdd}) > 1m
+      let suspect = 1
+      echo "startup: hpsel $hp gain $c: the reference operating point did not converge"
+    end
     if abs(ocm) > 20m
       let suspect = 1
+      echo "startup: hpsel $hp gain $c: reference output common mode $&ocm V off VCM"
     end
     if abs(odm) > 50m
       let suspect = 1
+      echo "startup: hpsel $hp gain $c: reference differential output $&odm V"
     end
     if abs(vcm_err) > 10m
       let suspect = 1
+      echo "startup: hpsel $hp gain $c: reference VCM $&vcm_err V off VDD/2"
     end
     if abs(a2cm) > 0.2
       let suspect = 1
+      echo "startup: hpsel $hp gain $c: reference A2 common mode $&a2cm V off VCM"
     end
     if v(xdut.vgc) > v(vdd) - 0.05
       let suspect = 1
-    end
-    if suspect > 0
-      echo "startup: hpsel $hp gain $c: the reference operating point is not the working state"
-      echo "op_ocm = $&ocm, op_odm = $&odm, op_vcm_err = $&vcm_err, op_a2cm = $&a2cm"
+      echo "startup: hpsel $hp gain $c: reference VGC at the rail"
     end
 
-    * power-up from every node at 0 V, X included
+    * power up from every node at 0 V, X included
     * A run that stops early leaves vend at 1e3 and counts as locked.
     tran 20n 120u 0 50n uic
     let fin = {$opplot}.fin
@@ -93,6 +102,10 @@ foreach hp 0 1
     let locked = {$opplot}.suspect
     foreach node $nodes
       let f = fin[$&k]
+      if f < -1e2
+        let locked = 1
+        echo "startup: $node is not a node of the circuit"
+      end
       let band = 0.01*abs(f)
       let up = f + band
       let down = f - band
@@ -115,13 +128,14 @@ foreach hp 0 1
       let k = k + 1
     end
 
-    * settle pulse, from the start of the ramp
+    * time the settle pulse from the end of the ramp
     let tpulse = 0
     meas tran tpulse when v(xdut.settle)={vdd/2} fall=1 td=10u
     let pulse_us = (tpulse - 10u)*1e6
     echo "settle_pulse_us = $&pulse_us"
 
-    * time from the start of the ramp; a node that never reaches its value reads 1e4 us
+    * report the settling time from the start of the ramp; a node that never reaches its value
+    * reads 1e4 us
     let settle_us = last*1e6
     if locked > 0
       let settle_us = 1e4

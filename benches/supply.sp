@@ -33,10 +33,9 @@ RLN outn mid 20k
 
 .save i(vdd)
 .tran 0.1u 100u
-.meas tran idd avg i(vdd) from=80u to=100u
-
 .control
 run
+meas tran idd avg i(vdd) from=80u to=100u
 let current_ma = abs(idd)*1000
 echo "current_ma = $&current_ma"
 .endc

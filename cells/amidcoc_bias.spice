@@ -5,7 +5,7 @@
 * reference input
 * The input is a stacked diode pair, so the turn below can copy both gate voltages and give XMN1 the
 * drain voltage of XMN0. The nMOS output conductance is high enough that an uncascoded copy runs 10
-* to 20% high. IBIAS sits near 0.9 V at slow_cold.
+* to 20% high. IBIAS sits at 0.34 to 0.66 V.
 * W/L of 16: 0.6 uA/sq, low Vgs for XMNC's headroom
 XMN0 NB NB VSS VSS sg13_lv_nmos w=32u l=2u ng=4 ad=9.28p as=9.28p pd=66.3u ps=66.3u
 * W/L of 16, low Vdsat for the cascode copy
@@ -34,24 +34,27 @@ XCV VCM VSS cap_cmim w=52u l=52u
 * settle timer
 * RAMP follows VDD up through XCS during the supply ramp, then the sink discharges it. The delay
 * therefore counts from the end of the ramp.
-* 2.1 pF: 25 us from VDD to about VDD/2 at 50 nA
+* 2.1 pF: 25 us from VDD to the trip point at 52 nA, less the charge taken during the ramp, so
+* SETTLE falls 21 to 23 us after the ramp
 XCS RAMP VDD cap_cmim w=37.4u l=37.4u
 * one finger of XMP0: 1.25 uA
 XMP4 TD PGATE VDD VDD sg13_lv_pmos w=8u l=2u ng=1 ad=2.32p as=2.32p pd=16.6u ps=16.6u
-* five units of 1u/2u in parallel take it
-XMND TD TD VSS VSS sg13_lv_nmos w=5u l=2u ng=5 ad=1.45p as=1.45p pd=12.9u ps=12.9u
-* The sink is five of the same units in series, 1/25 of the diode, because a narrower or longer
-* device mirrors badly in weak inversion.
+* The diode and the sink are both stacks of five 2 um long devices in 1 um fingers, 25 fingers
+* against one, so the 1/25 ratio holds through the stack's body effect and in weak inversion.
+XMD1 TD TD D1 VSS sg13_lv_nmos w=25u l=2u ng=25 ad=7.25p as=7.25p pd=64.5u ps=64.5u
+XMD2 D1 TD D2 VSS sg13_lv_nmos w=25u l=2u ng=25 ad=7.25p as=7.25p pd=64.5u ps=64.5u
+XMD3 D2 TD D3 VSS sg13_lv_nmos w=25u l=2u ng=25 ad=7.25p as=7.25p pd=64.5u ps=64.5u
+XMD4 D3 TD D4 VSS sg13_lv_nmos w=25u l=2u ng=25 ad=7.25p as=7.25p pd=64.5u ps=64.5u
+XMD5 D4 TD VSS VSS sg13_lv_nmos w=25u l=2u ng=25 ad=7.25p as=7.25p pd=64.5u ps=64.5u
 XMS1 RAMP TD S1 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMS2 S1 TD S2 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMS3 S2 TD S3 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMS4 S3 TD S4 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMS5 S4 TD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* Once tripped, this pull-down snaps RAMP to VSS, so the slow first inverter stops drawing current.
-XMNF RAMP TRIP VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 
 * settle pulse driver
-* long first inverter for a small crowbar current while RAMP falls
+* No positive feedback: a snap-action pull-down on RAMP stalled ngspice's transient at the trip.
+* long first inverter, a few uA of crowbar current while RAMP falls through its threshold
 XMN2 TRIP RAMP VSS VSS sg13_lv_nmos w=0.3u l=2u ng=1 ad=0.087p as=0.087p pd=1.18u ps=1.18u
 XMP5 TRIP RAMP VDD VDD sg13_lv_pmos w=0.6u l=2u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
 * drives the settle bypass gates of both chains and their line

@@ -3,7 +3,8 @@
 .subckt amidcoc_c0 XP XN AOP AON
 
 * matched pair
-* 57.7 um square: 3329 um2 at 1.5 fF/um2 plus 9 fF perimeter gives 5.0 pF
+* Top plates face X, so each bottom plate's load falls on an A2 output, which drives it.
+* 57.7 um square: 3329 um2 at 1.5 fF/um2 plus 9 fF of perimeter, 5.0 pF
 XC0P XP AON cap_cmim w=57.7u l=57.7u
 XC0N XN AOP cap_cmim w=57.7u l=57.7u
 

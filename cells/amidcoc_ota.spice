@@ -3,7 +3,8 @@
 .subckt amidcoc_ota VDD VSS VIP VIM VOP VOM VCM IBN
 
 * bias input
-* 10 uA at 2 uA/sq; every nMOS copy is a whole number of these 5 um fingers
+* 10 uA at 2 uA/sq; the tail, sink and CMFB copies are whole numbers of this 5 um finger, because
+* the copy ratio moves by 20% between finger widths at this density
 XMB IBN IBN VSS VSS sg13_lv_nmos w=5u l=1u ng=1 ad=1.45p as=1.45p pd=10.6u ps=10.6u
 
 * booster bias
@@ -14,7 +15,7 @@ XMGD BOOSTB BOOSTB VDD VDD sg13_lv_pmos w=2.5u l=2u ng=1 ad=0.725p as=0.725p pd=
 * pMOS cascode bias
 * about 5 uA into a high-density diode
 XMBP VPC IBN VSS VSS sg13_lv_nmos w=2.5u l=1u ng=1 ad=0.725p as=0.725p pd=5.58u ps=5.58u
-* W/L of 0.4, so VPC sits the loads' saturation voltage below the cascodes' gate need
+* W/L of 0.8, so VPC sits about a saturation voltage below the cascodes' gate need
 XMPD VPC VPC VDD VDD sg13_lv_pmos w=0.8u l=1u ng=1 ad=0.232p as=0.232p pd=2.18u ps=2.18u
 
 * sink cascode bias
@@ -29,22 +30,24 @@ XRSC SCR VSS VSS rppd w=0.5u l=58.6u b=0
 * input pair and tail
 * 230 uA, 23 units, for the pair and its two reference fingers
 XMT TAIL IBN VSS VSS sg13_lv_nmos w=115u l=1u ng=23 ad=33.4p as=33.4p pd=243.3u ps=243.3u
-* 16 fingers at 0.7 uA/sq: gm near 2.2 mS, and a low Vgs for the tail's headroom
+* 16 fingers at 0.7 uA/sq: gm near 2 mS, and a low Vgs for the tail's headroom
 XM1 CASP VIP TAIL VSS sg13_lv_nmos w=160u l=1u ng=16 ad=46.4p as=46.4p pd=329.3u ps=329.3u
 XM2 CASN VIM TAIL VSS sg13_lv_nmos w=160u l=1u ng=16 ad=46.4p as=46.4p pd=329.3u ps=329.3u
 
 * nMOS cascodes
-* 1 uA/sq
+* 1 uA/sq, low saturation voltage
 XMCP FIRSTP BOOSTP CASP VSS sg13_lv_nmos w=120u l=1u ng=16 ad=34.8p as=34.8p pd=249.3u ps=249.3u
 XMCN FIRSTN BOOSTN CASN VSS sg13_lv_nmos w=120u l=1u ng=16 ad=34.8p as=34.8p pd=249.3u ps=249.3u
 
 * cascode boosters
 * Each booster holds its pair drain one Vgs above the tail and drives its cascode gate, which
-* multiplies the cascode's output resistance by its own gain of about 30.
-* 0.5 uA at 0.025 uA/sq: about 0.2 V of Vgs, the pair's drain voltage
-XMGP BOOSTP CASP TAIL VSS sg13_lv_nmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=41.2u ps=41.2u
-XMGN BOOSTN CASN TAIL VSS sg13_lv_nmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=41.2u ps=41.2u
-* a fifth of XMGD, 0.5 uA
+* multiplies the cascode's output resistance by its own gain of 20 to 50. That Vgs runs from
+* 0.12 V at fast_hot to 0.28 V at slow_cold, so the pair or the cascode there sits slightly below
+* saturation; the boost keeps the gain above 75 dB regardless.
+* near 0.08 uA/sq, for a Vgs near 0.2 V, the pair's drain voltage
+XMGP BOOSTP CASP TAIL VSS sg13_lv_nmos w=10u l=1u ng=1 ad=2.9p as=2.9p pd=20.6u ps=20.6u
+XMGN BOOSTN CASN TAIL VSS sg13_lv_nmos w=10u l=1u ng=1 ad=2.9p as=2.9p pd=20.6u ps=20.6u
+* a fifth of XMGD, near 0.8 uA
 XMGLP BOOSTP BOOSTB VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XMGLN BOOSTN BOOSTB VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 
@@ -54,7 +57,7 @@ XMPCP FIRSTP VPC LOADP VDD sg13_lv_pmos w=112u l=0.5u ng=16 ad=32.5p as=32.5p pd
 XMPCN FIRSTN VPC LOADN VDD sg13_lv_pmos w=112u l=0.5u ng=16 ad=32.5p as=32.5p pd=233.3u ps=233.3u
 
 * loads under CMFB control
-* 1.5 uA/sq: a small gate capacitance on GATE and a low gm for noise
+* 1 uA/sq at L of 0.5 um: a small gate capacitance on GATE for the CMFB loop
 XMLP LOADP GATE VDD VDD sg13_lv_pmos w=54.4u l=0.5u ng=16 ad=15.8p as=15.8p pd=118u ps=118u
 XMLN LOADN GATE VDD VDD sg13_lv_pmos w=54.4u l=0.5u ng=16 ad=15.8p as=15.8p pd=118u ps=118u
 
@@ -68,18 +71,18 @@ XMRP REFC VIP TAIL VSS sg13_lv_nmos w=10u l=1u ng=1 ad=2.9p as=2.9p pd=20.6u ps=
 XMRN REFC VIM TAIL VSS sg13_lv_nmos w=10u l=1u ng=1 ad=2.9p as=2.9p pd=20.6u ps=20.6u
 * two cascode fingers, boosted like the main ones so that REFC sits at the pair drain voltage
 XMRC GATE BOOSTR REFC VSS sg13_lv_nmos w=15u l=1u ng=2 ad=4.35p as=4.35p pd=31.2u ps=31.2u
-XMGR BOOSTR REFC TAIL VSS sg13_lv_nmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=41.2u ps=41.2u
+XMGR BOOSTR REFC TAIL VSS sg13_lv_nmos w=10u l=1u ng=1 ad=2.9p as=2.9p pd=20.6u ps=20.6u
 XMGLR BOOSTR BOOSTB VDD VDD sg13_lv_pmos w=0.5u l=2u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 * two fingers each of a pMOS cascode and a load: an eighth of one side
 XMPGC GATE VPC LOADREF VDD sg13_lv_pmos w=14u l=0.5u ng=2 ad=4.06p as=4.06p pd=29.2u ps=29.2u
 XMPG LOADREF GATE VDD VDD sg13_lv_pmos w=6.8u l=0.5u ng=2 ad=1.97p as=1.97p pd=14.8u ps=14.8u
 
 * pull-down bleeds
-* 2 uA each through the cascodes. With both outputs near VSS the pair and its reference starve,
+* 1.5 uA each through the cascodes. With both outputs near VSS the pair and its reference starve,
 * the CMFB turns the loads off, and the bleeds pull the first stage down, which lifts the outputs.
 XMBLP CASP IBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMBLN CASN IBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* an eighth of a bleed on the reference, so the loads also carry the bleed current
+* about an eighth of a bleed on the reference, so the loads also carry the bleed current
 XMBLR REFC IBN VSS VSS sg13_lv_nmos w=1u l=12u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * output stage
@@ -97,31 +100,32 @@ XMSN SINKN IBN VSS VSS sg13_lv_nmos w=50u l=1u ng=10 ad=14.5p as=14.5p pd=105.8u
 * 1.2 kOhm, near 1/gm of the output device
 XRZP FIRSTP ZEROP VSS rppd w=2u l=9.0u b=0
 XRZN FIRSTN ZERON VSS rppd w=2u l=9.0u b=0
-* 2.2 pF: gm/Cc near 100 MHz at slow_hot; bottom plate on the output
+* 1.9 pF: GBW above 100 MHz at slow_hot; bottom plate on the output
 XCMP ZEROP VOP cap_cmim w=35.5u l=35.5u
 XCMN ZERON VOM cap_cmim w=35.5u l=35.5u
 
 * output common-mode sense
-* SENSE divides between the output common mode and VCM, so the CMFB pair sees a tenth of the
-* error and the loop crosses near 20 MHz.
 * 200 kOhm each from the outputs, twenty times the output load
 XRSP VOP SENSE VSS rppd w=0.5u l=391.5u b=0
 XRSN VOM SENSE VSS rppd w=0.5u l=391.5u b=0
-* 11 kOhm to VCM: a tenth of the error
-XRSA SENSE VCM VSS rppd w=0.5u l=21.4u b=0
-* 50 fF each and 0.9 pF to VCM, less the pair's gate, keep the divider flat
-XCSP SENSE VOP cap_cmim w=5.7u l=5.7u
-XCSN SENSE VOM cap_cmim w=5.7u l=5.7u
-XCSA SENSE VCM cap_cmim w=24u l=24u
+* 0.1 pF each keeps the sense flat against the pair's gate
+XCSP SENSE VOP cap_cmim w=8.1u l=8.1u
+XCSN SENSE VOM cap_cmim w=8.1u l=8.1u
 
 * CMFB amplifier
 * GATE takes the difference of the two drain currents, so the pair's common-mode response
-* cancels and the reference side needs no diode of its own at GATE.
-* 20 uA, 2 units
-XMCT CMTAIL IBN VSS VSS sg13_lv_nmos w=10u l=1u ng=2 ad=2.9p as=2.9p pd=21.2u ps=21.2u
-* 0.3 uA/sq, large for a low offset at the divided sense
-XMCS GATE SENSE CMTAIL VSS sg13_lv_nmos w=16u l=2u ng=2 ad=4.64p as=4.64p pd=33.2u ps=33.2u
-XMCR REFD VCM CMTAIL VSS sg13_lv_nmos w=16u l=2u ng=2 ad=4.64p as=4.64p pd=33.2u ps=33.2u
+* cancels. VCM drives one gate only and sees no DC or signal current.
+* 10 uA each, split tails
+XMCTS SENSET IBN VSS VSS sg13_lv_nmos w=5u l=1u ng=1 ad=1.45p as=1.45p pd=10.6u ps=10.6u
+XMCTR REFT IBN VSS VSS sg13_lv_nmos w=5u l=1u ng=1 ad=1.45p as=1.45p pd=10.6u ps=10.6u
+* 160 kOhm sets the loop's transconductance near 12 uS, for a crossover under 10 MHz
+XRDG SENSET REFT VSS rppd w=0.5u l=313u b=0
+* 2 kOhm gate resistor, the point where a testbench can break the CMFB loop: a source across it
+* splits SENSE from the pair's gate, and its pole sits near 1 GHz
+XRSG SENSE SENSEG VSS rppd w=1u l=7.6u b=0
+* 0.3 uA/sq, large for a low offset
+XMCS GATE SENSEG SENSET VSS sg13_lv_nmos w=16u l=2u ng=2 ad=4.64p as=4.64p pd=33.2u ps=33.2u
+XMCR REFD VCM REFT VSS sg13_lv_nmos w=16u l=2u ng=2 ad=4.64p as=4.64p pd=33.2u ps=33.2u
 * reference side diode and its copy into GATE, at the loads' density for equal drain voltages
 XMPR REFD REFD VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.45p as=1.45p pd=10.6u ps=10.6u
 XMPM GATE REFD VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.45p as=1.45p pd=10.6u ps=10.6u

@@ -210,16 +210,16 @@ XMN99 N98 VGC N99 VSS sg13_lv_nmos w=0.6u l=4u ng=1 ad=0.174p as=0.174p pd=1.78u
 XMN100 N99 VGC XN VSS sg13_lv_nmos w=0.6u l=4u ng=1 ad=0.174p as=0.174p pd=1.78u ps=1.78u
 
 * range bypass
-* HI leaves the last 10 units (3.35 MOhm). W/L of 4 at L = 0.5 um: under 20 kOhm at slow_cold,
-* below 1% of what it leaves
+* HI leaves the last 10 units (3.35 MOhm). W/L of 4 at L = 0.5 um: 6.5 kOhm at slow_cold, 0.2% of
+* what it leaves
 XMHP OUTP HI P90 VSS sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XMHN OUTN HI N90 VSS sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * power-up settle bypass
-* SETTLE leaves the last unit (335 kOhm). W/L of 16 at L = 0.5 um: under 5 kOhm at slow_cold,
-* below 2% of what it leaves
-XMSP OUTP SETTLE P99 VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.32p as=2.32p pd=17.2u ps=17.2u
-XMSN OUTN SETTLE N99 VSS sg13_lv_nmos w=8u l=0.5u ng=2 ad=2.32p as=2.32p pd=17.2u ps=17.2u
+* SETTLE leaves the last unit (335 kOhm). W/L of 8 at L = 0.5 um: under 3 kOhm at slow_cold, below
+* 1% of what it leaves, with little charge to inject into X when it opens
+XMSP OUTP SETTLE P99 VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMSN OUTN SETTLE N99 VSS sg13_lv_nmos w=4u l=0.5u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 
 * wire loads
 XCP1 VGC VSS cparasitic c=100f

@@ -5,7 +5,7 @@
 * bias input
 * A stacked diode pair takes the 10 uA, so the output stage's sink can be cascoded. Uncascoded, its
 * drain at VGC against the diode's 0.35 V runs it 15% high, which the low first-stage gain turns
-* into 0.5 mV of input error.
+* into 0.5 mV of input error. IBN sits at 0.55 to 0.83 V.
 * five units of 2u/2u at 1 uA/sq
 XMB NBOT NBOT VSS VSS sg13_lv_nmos w=10u l=2u ng=5 ad=2.9p as=2.9p pd=22.9u ps=22.9u
 * copy of XMB for the cascode gate
@@ -93,12 +93,16 @@ XMPB O1 D1 VDD VDD sg13_lv_pmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.5
 * six loads wide at 6 uA: low Vdsat, so VA reaches VDD - 0.1 V at slow_cold
 XMPO VA O1 VDD VDD sg13_lv_pmos w=24u l=2u ng=6 ad=6.96p as=6.96p pd=51.5u ps=51.5u
 * Miller capacitor and zero resistor
+* 2.4 pF: loop crossover 0.3 to 1.3 MHz, well below the pole of the gate load
 XCC O1 CZ cap_cmim w=40u l=40u
+* bottom plate, about 6% of the capacitor
 XCCP CZ VSS cparasitic c=0.15p
+* 15 kOhm, about 2.5/gm of XMPO: the zero sits in the left half plane
 XRZ CZ VA VSS rppd w=1u l=58u b=0
 
 * gate line isolation
-* 2 kOhm against the gate load of both chains keeps its pole above 10 MHz
+* 2 kOhm against the gate load of both chains keeps its pole above 10 MHz. The replica loop
+* bench injects across this resistor and copies its size.
 XRG VA VGC VSS rppd w=1u l=7.5u b=0
 
 .ends amidcoc_replica

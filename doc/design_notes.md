@@ -1,0 +1,95 @@
+# Design notes
+
+Each design failure met while building the stage, with its cause and its fix. Figures come from
+schematic runs of the named bench with `signoff sim`.
+
+## Gain and injection networks
+
+- The plan sized the mid-supply switches at slow_cold, but a W/L = 10, L = 1 um nMOS at VDD/2
+  measures 1165 Ohm at slow_cold and 1584 Ohm at slow_hot (876 Ohm typical, scratch switch deck),
+  because the mobility falls faster with heat than the threshold does. Every switch is therefore
+  sized at slow_hot.
+- A shunt between the OTA's inputs, as drawn in the plan, puts the tap switch in series with the
+  shunt, so the feedback factor would move with the switch's resistance (Ron up to 400 Ohm against
+  R_sh/2 = 800 Ohm at 0 dB). The shunts were moved to the string side of the tap switches, where
+  they sit between the two tap nodes with their switch at VCM.
+- An Rd switch adds its resistance to Rd_k and lowers the corner. All six Rd switches have one size,
+  so the first Rd segment is short by one switch's typical resistance (175 Ohm) and the error left
+  is the switch's spread alone. `hpf` prints `ron_rd_ohm` (174 Ohm at typical).
+
+## Benches
+
+- `.meas` results of the netlist were not visible as vectors in the control section in batch mode
+  (`RHS invalid`), so `main` and `supply` failed to print. Every measurement now runs in the
+  control section after the analysis.
+- `par()` in a netlist `.meas` needs its node saved, which `.save` had dropped. The differential
+  output is a bench-only B source node instead.
+- The first `hd3` run gave 1.6 Vpp at the output because the tone was set at 19.1 mV a leg, which is
+  19.1 mV differential twice over. It is now 9.55 mV a leg.
+
+## OTA
+
+- A0 was 60 to 65 dB in the first cut, which had no cascodes and set the first stage's common mode
+  with resistors. The lv nMOS has an Early voltage of only 1 to 2 V at any length, so the pair's
+  output resistance was about 9 kOhm. The first stage became telescopic, with cascode boosters.
+- The pMOS loads were in triode because the cascode bias sat at 0.49 V. Its bias diode was resized.
+- With both outputs low the input pair starved and the fixed load reference kept the loads on, so
+  the outputs stayed low. The load reference is now a 17th finger of each pair device with its
+  cascode, so a starved pair starves its own loads, and 1.5 uA bleeds pull the first stage down.
+  Held at VSS for 5 us (taps at 0.19 to 0.24 V), the outputs recover within 10 mV in 0.19 to
+  0.37 us at every corner.
+- Current copies ran 22% high or 12% low because fingers of 9.5, 5 and 3 um differ in threshold.
+  Every copy now uses equal finger widths.
+- The CM loop read +2 dB at -180 degrees because a 1:10 sense divider returned to VCM loaded the
+  bias cell's 60 kOhm VCM node, so VCM moved with the loop. The CMFB senses the outputs only and
+  sets its gain with split-tail degeneration (160 kOhm).
+- A0 was capped at 54 dB at fast_hot by starvation clamps that leaked 2 uA there. They were removed.
+- The boosters' drain voltage spread from 0.09 to 0.26 V, and at fast_hot the pair sat in triode
+  with 12.9 nV/rtHz. Boosters narrowed to 10 um give 9.1 nV/rtHz with A0 of 76 dB or more.
+- The output common mode sat 15 mV high because the bleed current was missing from the load
+  reference. A scaled bleed was added there.
+- The GBW came out below gm/Cc (the Miller loop reaches about 80% of it), so Cc was cut from 2.2
+  to 1.9 pF, which gives 108 MHz at slow_hot.
+- The OTA's own noise is 6.4 nV/rtHz at typical and 9.1 at fast_hot against its 5.5 nV/rtHz budget,
+  from flicker noise in the small pMOS loads. Larger loads cut the CM margin to 38 degrees
+  (L = 1 um) or 54 degrees (L = 0.7 um), so they were kept. The stage's noise row holds with
+  margin.
+- The switch resistances read 377 Ohm instead of 215 Ohm in the first `ota_loop` because gate
+  leakage lifted the test network floated on 1 GOhm. It is floated on 10 MOhm.
+- The first Tian combination in `ota_loop` had the current ratio's sign wrong (4.6 dB off on a loop
+  with a known answer); it was fixed against that loop.
+- `meas` does not work on noise results, so `noise` takes a one-point sweep at 1 MHz.
+
+## Triode chain, replica and bias
+
+- Chain devices of 0.3u/4u needed VGC above VDD - 0.12 V at slow_cold, because their threshold
+  leaves too little headroom. They are 0.6u/4u, which leaves 0.137 V (`replica_loop`, slow_cold).
+- The bias cell's outputs ran 11 to 13.3 uA for 10 uA. The lv nMOS output conductance is high
+  (about 10% per 0.3 V even at L = 8 um), so an uncascoded copy at another Vds errs. The input is a
+  stacked diode pair that drives a cascoded copy, which gives 10.0 to 10.4 uA.
+- The first settle timer, a long pMOS charging a capacitor from 0 V, ended its pulse only 3.5 to
+  9.4 us after the ramp, because the start depended on when the mirror came alive during the ramp.
+  The capacitor now follows VDD up and is discharged from VDD, so the delay counts from the end of
+  the ramp.
+- A timer sink of one narrow, long device never tripped at slow_cold and spread 17 to 50 us
+  elsewhere, because unequal widths and lengths mirror badly in weak inversion. The sink is five
+  identical unit devices in series, and the diode is stacked the same way so that both see the same
+  body effect: 21.3 to 23.1 us after the ramp at the five corners.
+- A snap-action pull-down on the timer stopped ngspice with "timestep too small" at the trip in
+  whole-circuit runs (seen in `main`). The positive feedback was removed.
+- The replica amplifier's input error was 0.45 to 0.66 mV, about 2% of Rc, because its uncascoded
+  output sink ran 15% high and its first stage gains only about 33. A stacked diode and a cascoded
+  sink bring it to 0.22 mV or less.
+- Rc read 1.4 to 3.1% high because MR1's resistance at +-20 mV is below its small-signal value.
+  The rppd unit of the reference is 1.4% short.
+- A test current of a few nA misreads Rc (1 nA gave 40.5 MOhm against 34.4 small-signal, 3 nA gave
+  500 MOhm), since the chain changes about 1.7% per mV of channel potential. `replica_loop` takes
+  +-0.1 nA in the low range and +-1 nA in the high range; the two signs also cancel the chain's
+  gate leakage.
+- The reference operating point of `startup` failed at ss, -40 C with bcs passives and fell back
+  silently to a zero-supply state. The bench sets a nodeset for the intended state and checks that
+  the operating point converged. A run that stops early now counts as locked, not as settled.
+- The OTA's output common mode sits 0.6 to 12 mV below VCM, and the chain, which sits at that
+  level, moves 1.4 to 2% per mV, so Rc is about 7% low at typical and 21% low at slow_cold against
+  MR1 at VCM. The corner rows still hold (`hpf`), but this term is larger than its share of the
+  replica's +-10% budget; it stays open as a note for the next pass on the OTA's CMFB.
