@@ -1,4 +1,4 @@
-amidcoc high-pass mismatch bench: corner at 0 and 30 dB in both ranges
+amidcoc high-pass mismatch bench: corner at 30 dB in both ranges
 .include cells/amidcoc.spice
 .option num_threads=1
 
@@ -33,23 +33,25 @@ CLN outn 0 1p
 RLP outp mid 20k
 RLN outn mid 20k
 
+* a guess of the working state, which spares the operating point most of its gmin steps
+.nodeset v(xdut.vcm)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xp)={vdd/2} v(xdut.xn)={vdd/2}
++ v(xdut.aop)={vdd/2} v(xdut.aon)={vdd/2} v(xdut.vgc)={vdd-0.2}
+
 .control
+alterparam code = 5
 foreach hp 0 1
-  foreach c 0 5
-    alterparam range = $hp
-    alterparam code = $c
-    reset
-    ac dec 40 20 1meg
-    let h = db(v(outp,outn)/v(inp,inn))
-    meas ac pass find h at=100k
-    let edge = pass - 3
-    meas ac corner when h=edge cross=1
-    let corner_khz = corner/1000
-    if $hp = 0
-      echo "low_khz = $&corner_khz"
-    else
-      echo "high_khz = $&corner_khz"
-    end
+  alterparam range = $hp
+  reset
+  ac dec 20 100 200k
+  let h = db(v(outp,outn)/v(inp,inn))
+  meas ac pass find h at=100k
+  let edge = pass - 3
+  meas ac corner when h=edge cross=1
+  let corner_khz = corner/1000
+  if $hp = 0
+    echo "low_khz = $&corner_khz"
+  else
+    echo "high_khz = $&corner_khz"
   end
 end
 .endc

@@ -31,6 +31,10 @@ CLN outn 0 1p
 RLP outp mid 20k
 RLN outn mid 20k
 
+* a guess of the working state, which spares the operating point most of its gmin steps
+.nodeset v(xdut.vcm)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xp)={vdd/2} v(xdut.xn)={vdd/2}
++ v(xdut.aop)={vdd/2} v(xdut.aon)={vdd/2} v(xdut.vgc)={vdd-0.2}
+
 .control
 foreach hp 0 1
   alterparam range = $hp

@@ -99,8 +99,15 @@ let fdm = -1
 meas ac fdm when tdb=0 fall=1
 meas ac phdm find tph at=fdm
 meas ac dm_lf_db find tdb at=1e3
+* cph starts from the 1 kHz phase, so the margin is folded into -180 to 180 degrees
 if fdm > 0
   let pm_dm_deg = 180+phdm
+  if pm_dm_deg > 180
+    let pm_dm_deg = pm_dm_deg-360
+  end
+  if pm_dm_deg < -180
+    let pm_dm_deg = pm_dm_deg+360
+  end
 else
   let pm_dm_deg = 0
   echo "no differential crossover found"
@@ -134,6 +141,12 @@ meas ac phcm find tph at=fcm
 meas ac cm_lf_db find tdb at=1e3
 if fcm > 0
   let pm_cm_deg = 180+phcm
+  if pm_cm_deg > 180
+    let pm_cm_deg = pm_cm_deg-360
+  end
+  if pm_cm_deg < -180
+    let pm_cm_deg = pm_cm_deg+360
+  end
 else
   let pm_cm_deg = 0
   echo "no common-mode crossover found"

@@ -68,7 +68,8 @@ foreach hp 0 1
     let vcm_err = v(xdut.vcm) - v(vdd)/2
     let a2cm = (v(xdut.aop) + v(xdut.aon))/2 - v(xdut.vcm)
     let suspect = 0
-    if abs(v(vdd) - {vdd}) > 1m
+    let supply = @vdd[dc]
+    if abs(v(vdd) - supply) > 1m
       let suspect = 1
       echo "startup: hpsel $hp gain $c: the reference operating point did not converge"
     end
@@ -129,8 +130,8 @@ foreach hp 0 1
     end
 
     * time the settle pulse from the end of the ramp
-    let tpulse = 0
-    meas tran tpulse when v(xdut.settle)={vdd/2} fall=1 td=10u
+    let half = @vdd[dc]/2
+    meas tran tpulse when v(xdut.settle)=$&half fall=1 td=10u
     let pulse_us = (tpulse - 10u)*1e6
     echo "settle_pulse_us = $&pulse_us"
 

@@ -93,3 +93,32 @@ schematic runs of the named bench with `signoff sim`.
   level, moves 1.4 to 2% per mV, so Rc is about 7% low at typical and 21% low at slow_cold against
   MR1 at VCM. The corner rows still hold (`hpf`), but this term is larger than its share of the
   replica's +-10% budget; it stays open as a note for the next pass on the OTA's CMFB.
+
+## DCOC amplifier A2 and C0
+
+- The first cut reached only 44.7 dB of gain. The lv nMOS gives only 20 to 30 times intrinsic gain
+  at L = 2 um (45 at L = 8 um), and the 16 kOhm of Rd holds the second stage to about 15 dB. The
+  pair is cascoded with a cascode gate that follows the tail (0.10 to 0.16 V across the pair), and
+  the pMOS loads are cascoded.
+- At fast_hot the first-stage loads sat on the triode edge (39 dB), because the first stage's
+  output sits one output-device Vsg (0.32 V) below VDD. The output device went to W/L = 64 (Vsg
+  0.36 to 0.52 V), the loads to W/L = 16 with weak-inversion cascodes, and the cascode bias diode
+  was sized for 0.16 to 0.23 V on the loads.
+- The CMFB left the output common mode 30 to 50 mV off, because its diode had no cascode and ran
+  at another Vsd than the loads, and its tail copy with 6 um fingers mirrored 20% low. Cascoded
+  CMFB diodes that copy the load and cascode, and a tail of the same 10 um finger unit, bring the
+  error to 1 to 4 mV.
+- The -0.3 V swing into 16 kOhm was out of reach at slow_cold and fast_cold, since the 22 to 25 uA
+  class-A sink was too close to the 19 to 21 uA that Rd draws (rppd is about 14 kOhm at bcs and
+  cold). The sinks carry 26 to 29 uA.
+- A0 was 59.8 dB at slow_hot with only 0.135 V on the pair's cascode. A wider output device and
+  loads lift the first stage's output, and A0 is 66.6 dB there.
+- With the input pair off the outputs sat 85 to 145 mV below VCM, because the CMFB pair had to
+  steer 75% of its tail to make up the missing pair current. Tail-takeover devices gated from the
+  bias diode replaced the bleeds; the error is now -20 to -43 mV, and with X at VCM - 0.1 V at
+  slow_cold they carry only 2.5% of the tail.
+- Injecting at the CMFB's VCM pin and taking T = G/(1 - G) read the CM margin about 10 degrees high
+  (72 against 58 to 62 degrees). A 1 kOhm gate resistor between SENSE and SENSEG gives a true break
+  point for the probe.
+- A weak-inversion CMFB pair cut the CM margin to 47 to 51 degrees. The pair went back to W/L = 2
+  and Cc rose from 2 to 2.5 pF (56 to 63 degrees).
