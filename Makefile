@@ -5,7 +5,7 @@ CTRL := build/ctrl
 CONFIG := signoff/amidcoc.toml
 CORNER ?= typical
 
-.PHONY: all ctrl devices main test signoff clean
+.PHONY: all ctrl devices main offset-ceiling test signoff clean
 
 all: ctrl
 
@@ -26,6 +26,10 @@ devices:
 # main bench at one corner
 main: ctrl
 	signoff sim $(CONFIG) main --corner $(CORNER)
+
+# correctable offset against the source offset, slow_cold (outside CI)
+offset-ceiling: ctrl
+	signoff sim $(CONFIG) offset_ceiling --corner slow_cold
 
 # what CI runs after the build
 test: ctrl

@@ -80,8 +80,10 @@ not built yet says so, and that part stands in ``signoff/pending``.
    * - A2's swing caps the correctable offset near 26 mV at the source at slow_cold.
      - minor
      - The datasheet states the ceiling.
-     - Not run yet: the offset bench at 26 mV at slow_cold, outside CI, is pending with the
-       crossings.
+     - ``make offset-ceiling`` (``offset_ceiling``, schematic, slow_cold, no mismatch), run once
+       outside CI: the residual stays at 0.22 mV up to 45 mV at the source and reaches 64 mV at
+       50 mV, where A2's outputs stand 1.01 V apart. The ceiling is higher than the plan's estimate
+       because A2 swings about 0.5 V a side.
    * - A floating GAIN or HPSEL pin leaves the decoder's gates at mid-supply.
      - minor
      - The pins are specified as driven.

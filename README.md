@@ -27,7 +27,41 @@ high-pass corner Rb/(2π·C0·Rc·Rd)·A2/(1 + A2) does not move with gain. HPSE
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic transistors (no cell is drawn yet), from the run
+`signoff run signoff/amidcoc.toml` of 2026-12-23 on this project's sources. The typical column is
+the typical corner (tt, 1.2 V, 27 C); the worst column is the worst of the five corners (and of the
+30 mismatch samples where the row draws them), with its corner.
+
+| Row | Limit | Typical | Worst, corner | Bench |
+|---|---|---|---|---|
+| Residual output offset at 30 dB, 30 mismatch samples | at most 6 mV | 1.73 mV | 1.91 mV, fast_hot | `offset` |
+| High-pass corner, low range, six gains | 0.6 to 1.5 kHz | 0.883 kHz | 0.722 kHz, slow_hot | `hpf` |
+| High-pass corner, high range, six gains | 6 to 15 kHz | 9.61 kHz | 7.74 kHz, slow_hot | `hpf` |
+| High-pass corner, low range, 30 mismatch samples | 0.6 to 1.5 kHz | 0.826 to 0.960 kHz | 0.676 kHz, slow_cold | `hpf_mismatch` |
+| High-pass corner, high range, 30 mismatch samples | 6 to 15 kHz | 8.91 to 10.5 kHz | 7.09 kHz, slow_cold | `hpf_mismatch` |
+| Gain error at 100 kHz, each gain and range | within 0.5 dB | -0.021 to +0.035 dB | +0.081 dB, slow_hot | `gain` |
+| -3 dB bandwidth at 30 dB, from the pins | at least 2.5 MHz | 6.67 MHz | 4.42 MHz, slow_hot | `bandwidth` |
+| OTA phase margin at 0 dB, differential | at least 55 deg | 77.8 deg | 73.9 deg, fast_hot | `ota_loop` |
+| OTA phase margin at 0 dB, common mode | at least 55 deg | 64.8 deg | 61.5 deg, fast_cold | `ota_loop` |
+| A2 phase margin through C0, differential | at least 45 deg | 87.2 deg | 82.8 deg, fast_hot | `dcoc_amp_loop` |
+| A2 phase margin, common mode | at least 45 deg | 59.9 deg | 56.0 deg, fast_cold | `dcoc_amp_loop` |
+| Offset-cancellation loop phase margin, each gain, range and the settle mode | at least 45 deg | 86.1 deg | 85.3 deg, fast_hot | `dcoc_loop` |
+| Replica loop phase margin | at least 45 deg | 88.9 deg | 86.6 deg, fast_cold | `replica_loop` |
+| Start-up from a 10 us supply ramp, from the start of the ramp | at most 50 us | 10.7 us | 12.4 us, slow_cold | `startup` |
+| Input-referred noise at 1 MHz and 30 dB, to the source EMF | at most 20 nV/rtHz | 10.6 nV/rtHz | 13.0 nV/rtHz, fast_hot | `noise` |
+| Supply current, idle, IBIAS included | at most 1.6 mA | 0.611 mA | typical only | `supply` |
+| Main bench: settled output offset, power-up at 30 dB | at most 6 mV | 0.070 mV | 0.133 mV, slow_hot | `main` |
+| Main bench: gain of the 100 kHz tone less 30 dB | within 0.5 dB | +0.031 dB | +0.075 dB, slow_hot | `main` |
+| HD3 at 200 kHz, 0.8 Vpp out, 30 dB (stretch, gates nothing) | at least 50 dB below the carrier | 53.2 dB | 48.1 dB, fast_cold (missed) | `hd3` |
+
+The main bench's offset is without mismatch; the offset row draws it. The HD3 row misses at
+fast_cold (low range, 48.1 dB) and is printed as a stretch row. The Verilog-A model's agreement,
+the decoder's bench, reset test and flow, the drawn cells and the planted faults are not built yet
+and stand in `signoff/pending`, with the crossings and the datasheet.
+
+At slow_cold with no mismatch the loop corrects up to 45 mV of source offset (0.22 mV left) and
+fails at 50 mV (64 mV left), where A2's outputs stand 1.01 V apart (`make offset-ceiling`,
+schematic, run once outside CI).
 
 ## Setting up and testing a fresh machine
 
@@ -40,7 +74,8 @@ make test             # the tests alone, after make
 and `signoff`, the project's sign-off command, with the IHP SG13G2 kit under `$PDK_ROOT`.
 `signoff run signoff/amidcoc.toml` prints one verdict as its last line, and only a last line of
 `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
-CI_TIME
+`signoff run` of the whole configuration took 21 minutes on 8 cores (128 CPU-minutes); the
+whole `.ci/run` adds the build and the tests, which take seconds.
 
 ## Pins
 

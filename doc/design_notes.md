@@ -24,6 +24,10 @@ schematic runs of the named bench with `signoff sim`.
   control section after the analysis.
 - `par()` in a netlist `.meas` needs its node saved, which `.save` had dropped. The differential
   output is a bench-only B source node instead.
+- `startup` compared with `{vdd}` inside its control section, where no parameter is known, so
+  ngspice warned and skipped the check; it reads the supply source's `dc` value instead. Its
+  band-edge measures fail by design when a node never leaves its band, which the bench's
+  `may_fail` lists.
 - The first `hd3` run gave 1.6 Vpp at the output because the tone was set at 19.1 mV a leg, which is
   19.1 mV differential twice over. It is now 9.55 mV a leg.
 
@@ -59,6 +63,22 @@ schematic runs of the named bench with `signoff sim`.
 - The first Tian combination in `ota_loop` had the current ratio's sign wrong (4.6 dB off on a loop
   with a known answer); it was fixed against that loop.
 - `meas` does not work on noise results, so `noise` takes a one-point sweep at 1 MHz.
+- Under mismatch the OTA's output common mode wandered 62 to 83 mV from VCM (30 samples a corner),
+  which moved the chain's resistance and spread the low-range corner from 0.12 to 3.2 kHz in
+  `hpf_mismatch` (104 of 300 values outside 0.6 to 1.5 kHz). The degenerated CMFB pair (about
+  12 uS into GATE, a node held down by the load-reference diode) gave only about 0.1 mS of load
+  current per volt of output common mode, so a few uA of first-stage current mismatch needed tens
+  of mV to correct. A second, slow CMFB path in parallel (a weak-inversion pair with a 2.5 pF
+  output, feeding GATE through a degenerated pMOS source) raises the DC correction about 30 times
+  and crosses the fast path near 0.35 MHz, a fifteenth of the CM crossover. The error is now at
+  most 4.5 mV in every sample at every corner.
+- A first slow path with an L = 2 um pair gained only about 23 and barely helped, since a 0.1 V
+  difference between its drain voltages became an input offset. Its pair went to L = 4 um, its
+  tail was halved and the drain voltages were matched within 25 mV.
+- `ota_loop` printed pm_cm = 425 degrees once the slow path turned the phase near 1 kHz, where the
+  phase unwrapping starts. The margin is folded into -180 to 180 degrees.
+- Mismatch operating points at slow_cold took about 1.5 minutes a sample in gmin stepping. A
+  `.nodeset` guess of the working state in `offset` and `hpf_mismatch` shortens them.
 
 ## Triode chain, replica and bias
 
@@ -89,10 +109,9 @@ schematic runs of the named bench with `signoff sim`.
 - The reference operating point of `startup` failed at ss, -40 C with bcs passives and fell back
   silently to a zero-supply state. The bench sets a nodeset for the intended state and checks that
   the operating point converged. A run that stops early now counts as locked, not as settled.
-- The OTA's output common mode sits 0.6 to 12 mV below VCM, and the chain, which sits at that
-  level, moves 1.4 to 2% per mV, so Rc is about 7% low at typical and 21% low at slow_cold against
-  MR1 at VCM. The corner rows still hold (`hpf`), but this term is larger than its share of the
-  replica's +-10% budget; it stays open as a note for the next pass on the OTA's CMFB.
+- The OTA's output common mode sat 0.6 to 12 mV below VCM without mismatch, and the chain, which
+  sits at that level, moves 1.4 to 2% per mV, so Rc was about 7% low at typical and 21% low at
+  slow_cold against MR1 at VCM. See the OTA's slow CMFB path below for the fix.
 
 ## DCOC amplifier A2 and C0
 
