@@ -1,14 +1,17 @@
 # Design notes
 
-Each design failure met while building the stage, with its cause and its fix. Figures come from
-schematic runs of the named bench with `signoff sim`.
+Each design failure met while building the stage, with its cause and its fix. Every figure is
+from a schematic simulation. Where a note names a bench of `benches/`, the figure is that bench's
+in the `signoff run` of 2026-12-23; otherwise it comes from a design-time deck of the block alone,
+which is not kept in the project.
 
 ## Gain and injection networks
 
 - The plan sized the mid-supply switches at slow_cold, but a W/L = 10, L = 1 um nMOS at VDD/2
-  measures 1165 Ohm at slow_cold and 1584 Ohm at slow_hot (876 Ohm typical, scratch switch deck),
-  because the mobility falls faster with heat than the threshold does. Every switch is therefore
-  sized at slow_hot.
+  measures 1165 Ohm at slow_cold and 1584 Ohm at slow_hot (876 Ohm typical), because the mobility
+  falls faster with heat than the threshold does. Every signal-path switch is therefore sized at
+  slow_hot. The tap switch reads 215 Ohm at typical, 272 Ohm at slow_cold and 380 Ohm at slow_hot
+  (`ota_loop`, `ron_tap_ohm`), under its 500 Ohm.
 - A shunt between the OTA's inputs, as drawn in the plan, puts the tap switch in series with the
   shunt, so the feedback factor would move with the switch's resistance (Ron up to 400 Ohm against
   R_sh/2 = 800 Ohm at 0 dB). The shunts were moved to the string side of the tap switches, where
