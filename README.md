@@ -28,7 +28,8 @@ high-pass corner Rb/(2π·C0·Rc·Rd)·A2/(1 + A2) does not move with gain. HPSE
 ## Results
 
 Every figure below is from the schematic transistors (no cell is drawn yet), from the run
-`signoff run signoff/amidcoc.toml` of 2026-12-23 on this project's sources. The typical column is
+`signoff run signoff/amidcoc.toml` of 2026-12-23 on this project's sources, and the `.ci/run` of
+the same day printed the same figures. The typical column is
 the typical corner (tt, 1.2 V, 27 C); the worst column is the worst of the five corners (and of the
 30 mismatch samples where the row draws them), with its corner.
 
@@ -74,8 +75,8 @@ make test             # the tests alone, after make
 and `signoff`, the project's sign-off command, with the IHP SG13G2 kit under `$PDK_ROOT`.
 `signoff run signoff/amidcoc.toml` prints one verdict as its last line, and only a last line of
 `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
-`signoff run` of the whole configuration took 21 minutes on 8 cores (128 CPU-minutes); the
-whole `.ci/run` adds the build and the tests, which take seconds.
+`.ci/run` took 20 minutes (1210 s) on 8 cores in a fresh clone with an empty HOME, nearly all of
+it in `signoff run`; the build and the tests take seconds.
 
 ## Pins
 
