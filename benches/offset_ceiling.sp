@@ -41,11 +41,11 @@ foreach mv 20 26 30 40 45 50 55 60 70
   reset
   op
   let residual_mv = abs(v(outp)-v(outn))*1000
-  let a2_swing_mv = abs(v(xdut.aop)-v(xdut.aon))*1000
+  let a2_diff_mv = abs(v(xdut.aop)-v(xdut.aon))*1000
   let source_mv = $mv
   echo "source_mv = $&source_mv"
   echo "residual_mv = $&residual_mv"
-  echo "a2_diff_mv = $&a2_swing_mv"
+  echo "a2_diff_mv = $&a2_diff_mv"
 end
 .endc
 .end

@@ -45,7 +45,6 @@ if {$status} {
     set want [body $cases/ctrl_known.spice]
     report ctrl_known [expr {$got eq $want}] "got {$got}, want {$want}"
     set fh [open $out]
-    set header [gets $fh]
     set frame {}
     while {[gets $fh line] >= 0} { if {[string match -nocase {.subckt*} $line]} { set frame $line } }
     close $fh
