@@ -5,9 +5,9 @@ CTRL := build/ctrl
 CONFIG := signoff/amidcoc.toml
 CORNER ?= typical
 
-.PHONY: all ctrl devices main offset-ceiling test signoff clean
+.PHONY: all ctrl layout pictures devices main offset-ceiling ota-headroom crossings test signoff clean
 
-all: ctrl
+all: ctrl layout
 
 # decoder: RTL to sg13g2 standard cells to SPICE
 ctrl: $(CTRL)/amidcoc_ctrl.spice
@@ -18,6 +18,22 @@ $(CTRL)/amidcoc_ctrl.v: rtl/amidcoc_ctrl.sv scripts/ctrl_synth.tcl
 
 $(CTRL)/amidcoc_ctrl.spice: $(CTRL)/amidcoc_ctrl.v scripts/ctrl_spice.tcl
 	tclsh scripts/ctrl_spice.tcl $< $(STDCELL_SPICE) $@
+
+# drawn core: A2 and C0 from the kit's device generators (the OTA's script is in progress)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := amidcoc_dcoc_amp amidcoc_c0
+LAYOUT_GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
+layout: $(LAYOUT_GDS)
+
+$(LAYOUT_GDS) &: scripts/layout.tcl scripts/layout_a2.tcl scripts/layout_c0.tcl
+	mkdir -p build/gds
+	rm -f $(LAYOUT_GDS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/layout.tcl > build/gds/layout.log 2>&1 || { tail -20 build/gds/layout.log; exit 1; }
+	@for f in $(LAYOUT_GDS); do [ -s $$f ] || { echo "layout: $$f missing"; tail -20 build/gds/layout.log; exit 1; }; done
+
+# layout pictures for the datasheet, committed (outside CI)
+pictures: layout
+	for c in $(LAYOUT_CELLS); do $(PYTHON_EXE) scripts/layout_png.py build/gds/$$c.gds doc/layout_$$c.png || exit 1; done
 
 # device note (outside CI)
 devices:
@@ -30,6 +46,14 @@ main: ctrl
 # correctable offset against the source offset, slow_cold (outside CI)
 offset-ceiling: ctrl
 	signoff sim $(CONFIG) offset_ceiling --corner slow_cold
+
+# the OTA's first-stage headroom at every corner, on the schematic (outside CI)
+ota-headroom:
+	for c in typical slow_hot slow_cold fast_hot fast_cold; do signoff sim signoff/amidcoc_ota.toml ota_headroom --corner $$c --schematic || exit 1; done
+
+# every block's shortest bench at the crossing corners, into doc/crossings.md (outside CI)
+crossings: ctrl layout
+	tclsh scripts/crossings.tcl 6
 
 # what CI runs after the build
 test: ctrl

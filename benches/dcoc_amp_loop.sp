@@ -31,7 +31,7 @@ XGAIN 0 inp inn outp outn aip ain tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn
 + t0 t1 t2 t3 t4 t5 s0 s1 s2 s3 s4 amidcoc_gain_network
 XOTA vdd 0 ain aip outp outn vcm ib_ota amidcoc_ota
 XCHAIN 0 outp outn xp xn vgc hi settle amidcoc_rc_chain
-XC0 xp xn aop aon amidcoc_c0
+XC0 xp xn aop aon 0 amidcoc_c0
 VPP xpa xp dc 0 ac 0
 VPN xna xn dc 0 ac 0
 IPP 0 xp dc 0 ac 0
@@ -63,69 +63,46 @@ foreach hp 0 1
     alter vpn acmag = -0.5
     alter ipp acmag = 0
     alter ipn acmag = 0
-    ac dec 40 10 1g
-    let tv = -(v(xp)-v(xn))/(v(xpa)-v(xna))
-    set voltrun = $curplot
+    ac dec 40 0.01 1g
+    let lg_vd = v(xp)-v(xn)
+    let lg_vl = v(xpa)-v(xna)
+    set lg_vplot = $curplot
 
     * inject a differential current at the X side of the same break
     alter vpp acmag = 0
     alter vpn acmag = 0
     alter ipp acmag = 0.5
     alter ipn acmag = -0.5
-    ac dec 40 10 1g
-    let ixp = -i(vpp)
-    let ixn = -i(vpn)
-    let ti = -((ixp-0.5)-(ixn+0.5))/(ixp-ixn)
-
-    * combine both injections into the exact loop gain
-    let tvv = {$voltrun}.tv
-    let tdm = (tvv*ti-1)/(tvv+ti+2)
-    let tdm_db = db(tdm)
-    let tdm_deg = 180/pi*cph(tdm)
-    let fdm = -1
-    meas ac fdm when tdm_db=0 cross=last
-    if fdm > 0
-      meas ac phdm find tdm_deg at=fdm
-      let pm_dm_deg = 180+phdm-360*floor((phdm+360)/360)
-      let ugf_dm_mhz = fdm/1e6
-    else
-      let pm_dm_deg = -999
-      let ugf_dm_mhz = -999
-    end
-    echo "pm_dm_deg = $&pm_dm_deg"
+    ac dec 40 0.01 1g
+    let lg_il = i(vpn)-i(vpp)
+    let lg_iinj = 1
+    source $ROOT/benches/loop_gain.ngs
+    let ugf_dm_mhz = lg_fc/1e6
+    echo "pm_dm_deg = $&lg_pm_deg"
     echo "ugf_dm_mhz = $&ugf_dm_mhz"
+    echo "min_phase_dm_deg = $&lg_min_deg"
 
     * inject a voltage between A2's CM sense node and its CMFB pair
     alter ipp acmag = 0
     alter ipn acmag = 0
     alter vpc acmag = 1
-    ac dec 40 10 1g
-    let tv = -v(xa2.sense)/v(xa2.senseg)
-    set voltrun = $curplot
+    ac dec 40 0.01 1g
+    let lg_vd = v(xa2.sense)
+    let lg_vl = v(xa2.senseg)
+    set lg_vplot = $curplot
 
     * inject a current at the sense side
     alter vpc acmag = 0
     alter ipc acmag = 1
-    ac dec 40 10 1g
-    let ix = -i(vpc)
-    let ti = -(ix-1)/ix
-    let tvv = {$voltrun}.tv
-    let tcm = (tvv*ti-1)/(tvv+ti+2)
-    let tcm_db = db(tcm)
-    let tcm_deg = 180/pi*cph(tcm)
-    let fcm = -1
-    meas ac fcm when tcm_db=0 cross=last
-    if fcm > 0
-      meas ac phcm find tcm_deg at=fcm
-      let pm_cm_deg = 180+phcm-360*floor((phcm+360)/360)
-      let ugf_cm_mhz = fcm/1e6
-    else
-      let pm_cm_deg = -999
-      let ugf_cm_mhz = -999
-    end
+    ac dec 40 0.01 1g
+    let lg_il = -i(vpc)
+    let lg_iinj = 1
+    source $ROOT/benches/loop_gain.ngs
+    let ugf_cm_mhz = lg_fc/1e6
     alter ipc acmag = 0
-    echo "pm_cm_deg = $&pm_cm_deg"
+    echo "pm_cm_deg = $&lg_pm_deg"
     echo "ugf_cm_mhz = $&ugf_cm_mhz"
+    echo "min_phase_cm_deg = $&lg_min_deg"
   end
 end
 .endc

@@ -38,7 +38,7 @@ XGAIN 0 inp inn outp outn aip ain tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn
 XOTA vdd 0 ain aip outp outn vcm ib_ota amidcoc_ota
 XCHAIN 0 outp outn xp xn vgc hi settle_chain amidcoc_rc_chain
 XA2 vdd 0 xp xn aop aon vcm ib_a2 amidcoc_dcoc_amp
-XC0 xp xn aop aon amidcoc_c0
+XC0 xp xn aop aon 0 amidcoc_c0
 VDP aop_rd aop dc 0 ac 0
 VDN aon_rd aon dc 0 ac 0
 IDP 0 aop dc 0 ac 0

@@ -34,7 +34,7 @@ VTAPN ain ain_ota 0
 XOTA vdd 0 ain_ota aip_ota outp outn vcm ib_ota amidcoc_ota
 XCHAIN 0 outp outn xp xn vgc hi settle amidcoc_rc_chain
 XA2 vdd 0 xp xn aop aon vcm ib_a2 amidcoc_dcoc_amp
-XC0 xp xn aop aon amidcoc_c0
+XC0 xp xn aop aon 0 amidcoc_c0
 VRDP aop aop_rd 0
 VRDN aon aon_rd 0
 XRD 0 aop_rd aon_rd tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5

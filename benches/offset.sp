@@ -25,6 +25,10 @@ RHP hp hpsel 1k
 
 XDUT vdd 0 inp inn outp outn ibias gain0 gain1 gain2 hpsel amidcoc
 
+* test currents into X, for each side's chain resistance in the low range
+ITP 0 xdut.xp dc 0
+ITN 0 xdut.xn dc 0
+
 * loads
 CLP outp 0 1p
 CLN outn 0 1p
@@ -46,6 +50,38 @@ foreach hp 0 1
   echo "residual_mv = $&residual_mv"
   echo "x_minus_out_p_mv = $&x_minus_out_p_mv"
   echo "x_minus_out_n_mv = $&x_minus_out_n_mv"
+  if $hp = 0
+    * Each side's leakage into X (the chain's gate current, less A2's) is its drop over its own
+    * chain, whose resistance is measured with +-0.1 nA (the offset loop holds X, so the output
+    * moves). The kit's gate current has no local mismatch, so the difference printed here comes from
+    * the chains' mismatch alone; the offset budget in the design notes adds a stated difference.
+    let dropp = v(xdut.xp)-v(outp)
+    let dropn = v(xdut.xn)-v(outn)
+    set dropp = $&dropp
+    set dropn = $&dropn
+    alter ITP dc = 0.1n
+    alter ITN dc = 0.1n
+    op
+    let up_p = v(xdut.xp)-v(outp)
+    let up_n = v(xdut.xn)-v(outn)
+    set up_p = $&up_p
+    set up_n = $&up_n
+    alter ITP dc = -0.1n
+    alter ITN dc = -0.1n
+    op
+    let rc_p = ($up_p - (v(xdut.xp)-v(outp)))/0.2n
+    let rc_n = ($up_n - (v(xdut.xn)-v(outn)))/0.2n
+    alter ITP dc = 0
+    alter ITN dc = 0
+    let leak_p_na = $dropp/rc_p*1e9
+    let leak_n_na = $dropn/rc_n*1e9
+    let leak_diff_na = abs(leak_p_na - leak_n_na)
+    let rc_low_mohm = (rc_p + rc_n)/2e6
+    echo "leak_p_na = $&leak_p_na"
+    echo "leak_n_na = $&leak_n_na"
+    echo "leak_diff_na = $&leak_diff_na"
+    echo "rc_low_mohm = $&rc_low_mohm"
+  end
 end
 .endc
 .end

@@ -32,7 +32,7 @@ XGAIN 0 inp inn outp outn aip ain tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn
 XOTA vdd 0 ain aip otap otan vcm ib_ota amidcoc_ota
 XCHAIN 0 outp outn xp xn vgc hi settle amidcoc_rc_chain
 XA2 vdd 0 xp xn aop aon vcm ib_a2 amidcoc_dcoc_amp
-XC0 xp xn aop aon amidcoc_c0
+XC0 xp xn aop aon 0 amidcoc_c0
 XRD 0 aop aon tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
 + t0 t1 t2 t3 t4 t5 amidcoc_rd_network
 XREP vdd 0 vcm ib_rep vgc amidcoc_replica
@@ -64,6 +64,18 @@ RTN endn mid 10meg
 RTQ endq mid 10meg
 RTR endr mid 10meg
 RTA aint mid 10meg
+* The copy's other taps meet only off switches, so each is tied to mid-supply through 10 MOhm;
+* left open they made the operating point's matrix singular ("Pivot for step ... not found").
+RT1 tp1t mid 10meg
+RT2 tp2t mid 10meg
+RT3 tp3t mid 10meg
+RT4 tp4t mid 10meg
+RT5 tp5t mid 10meg
+RU1 tn1t mid 10meg
+RU2 tn2t mid 10meg
+RU3 tn3t mid 10meg
+RU4 tn4t mid 10meg
+RU5 tn5t mid 10meg
 * 10 uA each, AIP through the tap switch to TP0 and TN0 through the shunt to TP0
 ITT tp0t aipt dc 10u
 IST tp0t tn0t dc 10u
@@ -79,81 +91,54 @@ echo "ron_shunt_ohm = $&ron_shunt_ohm"
 * differential voltage injection
 alter vdp acmag = 0.5
 alter vdn acmag = -0.5
-ac dec 40 1k 1g
-let tv = -(v(otap)-v(otan))/(v(outp)-v(outn))
-set dmv = $curplot
+ac dec 40 0.01 1g
+let lg_vd = v(otap)-v(otan)
+let lg_vl = v(outp)-v(outn)
+set lg_vplot = $curplot
 
-* differential current injection
+* differential current injection into the OTA side
 alter vdp acmag = 0
 alter vdn acmag = 0
 alter idp acmag = 0.5
 alter idn acmag = -0.5
-ac dec 40 1k 1g
-let iy = -(i(vdp)-i(vdn))/2
-let ti = (0.5-iy)/iy
-let tvv = {$dmv}.tv
-let t = (tvv*ti-1)/(tvv+ti+2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-let fdm = -1
-meas ac fdm when tdb=0 fall=1
-meas ac phdm find tph at=fdm
-meas ac dm_lf_db find tdb at=1e3
-* cph starts from the 1 kHz phase, so the margin is folded into -180 to 180 degrees
-if fdm > 0
-  let pm_dm_deg = 180+phdm
-  if pm_dm_deg > 180
-    let pm_dm_deg = pm_dm_deg-360
-  end
-  if pm_dm_deg < -180
-    let pm_dm_deg = pm_dm_deg+360
-  end
-else
-  let pm_dm_deg = 0
+ac dec 40 0.01 1g
+let lg_il = i(vdn)-i(vdp)
+let lg_iinj = 1
+source $ROOT/benches/loop_gain.ngs
+if lg_fc < 0
   echo "no differential crossover found"
 end
-let fdm_mhz = fdm/1e6
-echo "pm_dm_deg = $&pm_dm_deg"
+let fdm_mhz = lg_fc/1e6
+echo "pm_dm_deg = $&lg_pm_deg"
 echo "fc_dm_mhz = $&fdm_mhz"
-echo "loop_dm_1k_db = $&dm_lf_db"
+echo "loop_dm_lf_db = $&lg_lf_db"
+echo "loop_dm_lf_deg = $&lg_lf_deg"
+echo "min_phase_dm_deg = $&lg_min_deg"
 
 * common-mode voltage injection at the CMFB pair's gate
 alter idp acmag = 0
 alter idn acmag = 0
 alter vcb acmag = 1
-ac dec 40 1k 1g
-let tv = -v(xota.sense)/v(xota.senseg)
-set cmv = $curplot
+ac dec 40 0.01 1g
+let lg_vd = v(xota.sense)
+let lg_vl = v(xota.senseg)
+set lg_vplot = $curplot
 
 * common-mode current injection into SENSE
 alter vcb acmag = 0
 alter icb acmag = 1
-ac dec 40 1k 1g
-let iy = -i(vcb)
-let ti = (1-iy)/iy
-let tvv = {$cmv}.tv
-let t = (tvv*ti-1)/(tvv+ti+2)
-let tdb = db(t)
-let tph = 180/pi*cph(t)
-let fcm = -1
-meas ac fcm when tdb=0 fall=1
-meas ac phcm find tph at=fcm
-meas ac cm_lf_db find tdb at=1e3
-if fcm > 0
-  let pm_cm_deg = 180+phcm
-  if pm_cm_deg > 180
-    let pm_cm_deg = pm_cm_deg-360
-  end
-  if pm_cm_deg < -180
-    let pm_cm_deg = pm_cm_deg+360
-  end
-else
-  let pm_cm_deg = 0
+ac dec 40 0.01 1g
+let lg_il = -i(vcb)
+let lg_iinj = 1
+source $ROOT/benches/loop_gain.ngs
+if lg_fc < 0
   echo "no common-mode crossover found"
 end
-let fcm_mhz = fcm/1e6
-echo "pm_cm_deg = $&pm_cm_deg"
+let fcm_mhz = lg_fc/1e6
+echo "pm_cm_deg = $&lg_pm_deg"
 echo "fc_cm_mhz = $&fcm_mhz"
-echo "loop_cm_1k_db = $&cm_lf_db"
+echo "loop_cm_lf_db = $&lg_lf_db"
+echo "loop_cm_lf_deg = $&lg_lf_deg"
+echo "min_phase_cm_deg = $&lg_min_deg"
 .endc
 .end

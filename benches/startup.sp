@@ -46,10 +46,18 @@ set num_threads=1
 * watch VGC, the OTA's and A2's CMFB controls, VCM, both outputs and A2's outputs
 set nodes = ( xdut.vgc xdut.xota.gate xdut.xa2.cmctrl xdut.vcm outp outn xdut.aop xdut.aon )
 
-foreach hp 0 1
-  foreach c 0 5
+* cases: HPSEL 0 and 1 at GAIN 0 and 5 on the 10 us ramp, then GAIN 5 in the low range on a 1 ms
+* ramp, whose settling is printed from the end of the ramp as settle_slow_us
+set hps = ( 0 0 1 1 0 )
+set codes = ( 0 5 0 5 5 )
+set ramps = ( 10u 10u 10u 10u 1m )
+foreach k 1 2 3 4 5
+    set hp = $hps[$k]
+    set c = $codes[$k]
+    set r = $ramps[$k]
     alterparam range = $hp
     alterparam code = $c
+    alterparam ramp = $r
     reset
 
     * find the reference operating point of the same circuit at the full supply
@@ -94,9 +102,16 @@ foreach hp 0 1
       echo "startup: hpsel $hp gain $c: reference VGC at the rail"
     end
 
-    * power up from every node at 0 V, X included
+    * power up from every node at 0 V, X included, and watch 250 us past the end of the ramp, which
+    * takes in the end of the settle pulse
     * A run that stops early leaves vend at 1e3 and counts as locked.
-    tran 20n 120u 0 50n uic
+    let tstop = $r + 250u
+    set tstop = $&tstop
+    if $k < 5
+      tran 20n $tstop 0 50n uic
+    else
+      tran 100n $tstop 0 200n uic
+    end
     let fin = {$opplot}.fin
     let k = 0
     let last = 0
@@ -115,7 +130,7 @@ foreach hp 0 1
       let tdown = 0
       meas tran tdown when v($node)=$&down cross=last
       let vend = 1e3
-      meas tran vend find v($node) at=120u
+      meas tran vend find v($node) at=$tstop
       if tup > last
         let last = tup
       end
@@ -131,20 +146,36 @@ foreach hp 0 1
 
     * time the settle pulse from the end of the ramp
     let half = @vdd[dc]/2
-    meas tran tpulse when v(xdut.settle)=$&half fall=1 td=10u
-    let pulse_us = (tpulse - 10u)*1e6
+    let tpulse = 0
+    meas tran tpulse when v(xdut.settle)=$&half fall=last
+    let pulse_us = (tpulse - $r)*1e6
+    if tpulse < $r
+      let pulse_us = 1e4
+      echo "startup: hpsel $hp gain $c: the settle pulse did not outlast the ramp"
+    end
     echo "settle_pulse_us = $&pulse_us"
 
-    * report the settling time from the start of the ramp; a node that never reaches its value
-    * reads 1e4 us
-    let settle_us = last*1e6
-    if locked > 0
-      let settle_us = 1e4
+    * report the settling time, from the start of the 10 us ramp and from the end of the 1 ms one;
+    * a node that never reaches its value reads 1e4 us
+    echo "hpsel $hp gain $c ramp $r"
+    if $k < 5
+      let settle_us = last*1e6
+      if locked > 0
+        let settle_us = 1e4
+      end
+      echo "settle_us = $&settle_us"
+    else
+      * nodes that are within their bands before the ramp ends read 0
+      let settle_slow_us = (last - $r)*1e6
+      if settle_slow_us < 0
+        let settle_slow_us = 0
+      end
+      if locked > 0
+        let settle_slow_us = 1e4
+      end
+      echo "settle_slow_us = $&settle_slow_us"
     end
-    echo "hpsel $hp gain $c"
-    echo "settle_us = $&settle_us"
     destroy all
-  end
 end
 .endc
 .end

@@ -16,7 +16,7 @@ XOTA VDD VSS AIN AIP OUTP OUTN VCM IB_OTA amidcoc_ota
 * offset cancellation loop
 XCHAIN VSS OUTP OUTN XP XN VGC HI SETTLE amidcoc_rc_chain
 XA2 VDD VSS XP XN AOP AON VCM IB_A2 amidcoc_dcoc_amp
-XC0 XP XN AOP AON amidcoc_c0
+XC0 XP XN AOP AON VSS amidcoc_c0
 XRD VSS AOP AON TP0 TP1 TP2 TP3 TP4 TP5 TN0 TN1 TN2 TN3 TN4 TN5
 + T0 T1 T2 T3 T4 T5 amidcoc_rd_network
 

@@ -33,7 +33,8 @@ XCV VCM VSS cap_cmim w=52u l=52u
 
 * settle timer
 * RAMP follows VDD up through XCS during the supply ramp, then the sink discharges it. The delay
-* therefore counts from the end of the ramp.
+* therefore counts from the end of the ramp. XCS holds RAMP up only while VDD rises faster than
+* 52 nA/2.1 pF, 25 mV/us, so the pulse collapses on slower ramps (an open item).
 * 2.1 pF: 25 us from VDD to the trip point at 52 nA, less the charge taken during the ramp, so
 * SETTLE falls 21 to 23 us after the ramp
 XCS RAMP VDD cap_cmim w=37.4u l=37.4u

@@ -59,8 +59,16 @@ XM10 VOM IBN VSS VSS sg13_lv_nmos w=44u l=2u ng=4 ad=12.76p as=12.76p pd=90.32u 
 
 * Miller compensation
 * 2.5 pF: 6 MHz crossover at typical, with margin to the output pole
-XCC1 ZEROP VOP cap_cmim w=40.8u l=40.8u
-XCC2 ZERON VOM cap_cmim w=40.8u l=40.8u
+* drawn as 2 x 2 units of 20.37 um (the generator stops at 30 um a side); four units give
+* 2.5027 pF against 2.5035 pF for the one 40.8 um plate they replace (area and perimeter terms)
+XCC1_0 ZEROP VOP cap_cmim w=20.37u l=20.37u
+XCC1_1 ZEROP VOP cap_cmim w=20.37u l=20.37u
+XCC1_2 ZEROP VOP cap_cmim w=20.37u l=20.37u
+XCC1_3 ZEROP VOP cap_cmim w=20.37u l=20.37u
+XCC2_0 ZERON VOM cap_cmim w=20.37u l=20.37u
+XCC2_1 ZERON VOM cap_cmim w=20.37u l=20.37u
+XCC2_2 ZERON VOM cap_cmim w=20.37u l=20.37u
+XCC2_3 ZERON VOM cap_cmim w=20.37u l=20.37u
 * 4 kOhm, about 2/gm of the output device, puts the zero in the left half plane
 XRZ1 FIRSTP ZEROP VSS rppd w=1u l=15u b=0
 XRZ2 FIRSTN ZERON VSS rppd w=1u l=15u b=0
@@ -86,11 +94,5 @@ XMC3 CMCTRLC CMCTRL VDD VDD sg13_lv_pmos w=16u l=2u ng=2 ad=4.64p as=4.64p pd=33
 XMC3C CMCTRL CASCP CMCTRLC VDD sg13_lv_pmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=41.16u ps=41.16u
 XMC4 CMREFC CMREF VDD VDD sg13_lv_pmos w=16u l=2u ng=2 ad=4.64p as=4.64p pd=33.16u ps=33.16u
 XMC4C CMREF CASCP CMREFC VDD sg13_lv_pmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=41.16u ps=41.16u
-
-* wire loads
-XCW1 FIRSTP VSS cparasitic c=20f
-XCW2 FIRSTN VSS cparasitic c=20f
-XCW3 VOP VSS cparasitic c=30f
-XCW4 VOM VSS cparasitic c=30f
 
 .ends amidcoc_dcoc_amp

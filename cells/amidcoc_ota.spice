@@ -30,9 +30,11 @@ XRSC SCR VSS VSS rppd w=0.5u l=58.6u b=0
 * input pair and tail
 * 230 uA, 23 units, for the pair and its two reference fingers
 XMT TAIL IBN VSS VSS sg13_lv_nmos w=115u l=1u ng=23 ad=33.4p as=33.4p pd=243.3u ps=243.3u
-* 16 fingers at 0.7 uA/sq: gm near 2 mS, and a low Vgs for the tail's headroom
-XM1 CASP VIP TAIL VSS sg13_lv_nmos w=160u l=1u ng=16 ad=46.4p as=46.4p pd=329.3u ps=329.3u
-XM2 CASN VIM TAIL VSS sg13_lv_nmos w=160u l=1u ng=16 ad=46.4p as=46.4p pd=329.3u ps=329.3u
+* 16 fingers of 7 um at 1 uA/sq: gm near 1.9 mS. Fingers of 10 um gave a 25 mV lower Vgs, which
+* the tail did not need (60 mV over its Vdsat at the slow corners) and which the cascodes above
+* lacked; the narrower fingers move those 25 mV from the tail to the cascodes.
+XM1 CASP VIP TAIL VSS sg13_lv_nmos w=112u l=1u ng=16 ad=32.48p as=32.48p pd=233.3u ps=233.3u
+XM2 CASN VIM TAIL VSS sg13_lv_nmos w=112u l=1u ng=16 ad=32.48p as=32.48p pd=233.3u ps=233.3u
 
 * nMOS cascodes
 * 1 uA/sq, low saturation voltage
@@ -67,8 +69,8 @@ XMLN LOADN GATE VDD VDD sg13_lv_pmos w=54.4u l=0.5u ng=16 ad=15.8p as=15.8p pd=1
 * into the load gate voltage. With the CMFB pair balanced the loads then carry exactly the
 * pair's current, and a starved pair starves its own loads.
 * one pair finger each
-XMRP REFC VIP TAIL VSS sg13_lv_nmos w=10u l=1u ng=1 ad=2.9p as=2.9p pd=20.6u ps=20.6u
-XMRN REFC VIM TAIL VSS sg13_lv_nmos w=10u l=1u ng=1 ad=2.9p as=2.9p pd=20.6u ps=20.6u
+XMRP REFC VIP TAIL VSS sg13_lv_nmos w=7u l=1u ng=1 ad=2.03p as=2.03p pd=14.6u ps=14.6u
+XMRN REFC VIM TAIL VSS sg13_lv_nmos w=7u l=1u ng=1 ad=2.03p as=2.03p pd=14.6u ps=14.6u
 * two cascode fingers, boosted like the main ones so that REFC sits at the pair drain voltage
 XMRC GATE BOOSTR REFC VSS sg13_lv_nmos w=15u l=1u ng=2 ad=4.35p as=4.35p pd=31.2u ps=31.2u
 XMGR BOOSTR REFC TAIL VSS sg13_lv_nmos w=10u l=1u ng=1 ad=2.9p as=2.9p pd=20.6u ps=20.6u
@@ -78,11 +80,16 @@ XMPGC GATE VPC LOADREF VDD sg13_lv_pmos w=14u l=0.5u ng=2 ad=4.06p as=4.06p pd=2
 XMPG LOADREF GATE VDD VDD sg13_lv_pmos w=6.8u l=0.5u ng=2 ad=1.97p as=1.97p pd=14.8u ps=14.8u
 
 * pull-down bleeds
-* 1.5 uA each through the cascodes. With both outputs near VSS the pair and its reference starve,
-* the CMFB turns the loads off, and the bleeds pull the first stage down, which lifts the outputs.
-XMBLP CASP IBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMBLN CASN IBN VSS VSS sg13_lv_nmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-* about an eighth of a bleed on the reference, so the loads also carry the bleed current
+* With both outputs near VSS the pair and its reference starve, the CMFB turns the loads off, and
+* the bleeds pull the first stage down through the cascodes, which lifts the outputs.
+* Each side's bleed is eight fingers of the reference's bleed, the loads' copy ratio, so the loads
+* carry the bleed current exactly. Their drains follow the input common mode with the tail, and
+* at L of 12 um and equal geometry their output conductances cancel too: with 1 um bleeds the
+* extra pull-down gave the first stage a common-mode gain of -1.4 from the input common mode, which
+* the feedback strings closed into a positive common-mode loop of gain near 10.
+XMBLP CASP IBN VSS VSS sg13_lv_nmos w=8u l=12u ng=8 ad=2.32p as=2.32p pd=20.64u ps=20.64u
+XMBLN CASN IBN VSS VSS sg13_lv_nmos w=8u l=12u ng=8 ad=2.32p as=2.32p pd=20.64u ps=20.64u
+* one finger, an eighth of a side's bleed, so the loads also carry the bleed current
 XMBLR REFC IBN VSS VSS sg13_lv_nmos w=1u l=12u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * output stage

@@ -111,3 +111,77 @@ not built yet says so, and that part stands in ``signoff/pending``.
      - ``startup`` takes its final values from the correct operating point at the corner and
        watches OUTP, OUTN and A2's outputs too. The OTA's CMFB recovers from low outputs.
      - ``startup`` at every corner.
+   * - ``replica_loop`` combined its two injections with the current ratio's sign inverted
+       (``ti = -(1 - ib)/ib``): on a plain loop with T = 4 at DC that formula gives -41. It read
+       88.9 deg at typical and 86.6 at fast_cold.
+     - serious
+     - Every loop bench now sources one combination, ``benches/loop_gain.ngs``, and only names its
+       driving and loaded nodes and the current through its probe. The replica margin reads 80.4
+       deg at typical and 73.4 deg at fast_cold.
+     - ``make test``: known loops (T = 4 single-ended, T = -4, T = 4 differential) run through the
+       script, within 0.02 dB, 0.3 deg and 0.2% of the crossover; ``replica_pm`` at every corner.
+   * - ``replica_loop`` drove the chain ends from ideal sources with 10 pF at X.
+     - minor
+     - ``replica_loop`` runs the whole stage with its probe in place, like the other loop benches,
+       and measures Rc there with +-0.1 nA (low range) and +-1 nA (high range) into XP.
+     - ``replica_pm`` at every corner.
+   * - With the CMFB broken the OTA's common-mode return ratio is negative at DC (78 dB at -180
+       deg) and passes below -180 deg at high gain, so the closed loop is only conditionally stable.
+     - serious
+     - The path: the input common mode follows the output common mode through the feedback
+       strings, and the OTA's first stage turns it back into output common mode with a gain of +17
+       to +23 with the CMFB open. The cause is the tail's output conductance (120 uS at 0.3 V):
+       with an ideal tail the gain is 0.22. Part of it (a quarter) came from the pull-down bleeds,
+       whose 1 um devices did not match the reference's 12 um bleed; they are now eight fingers of
+       it. The rest is a 0.1% mismatch of the tail current's split between the pair and the load
+       reference, which no size removes. It is harmless: it is a current of about 0.1 uA per volt
+       of common mode against the tens of microamperes that the CMFB commands at the loads, so a
+       saturated CMFB still pulls the right way, and the small-signal loop would need to lose 77 dB
+       of gain to change its encirclements. The differential loop's -180 deg at DC comes from the
+       offset loop, see the benches' notes.
+     - Loop benches sweep from 0.01 Hz and print ``min_phase_*_deg``; ``steps`` at every corner:
+       a 50 mV source common-mode step, a 20 uA common-mode pulse, a 50 mV differential step and
+       0.5 mA pulses that drive both outputs into each rail (project rows ``cm_recovery_low``,
+       ``cm_recovery_high``, ``dm_step_overshoot``).
+   * - At slow_cold the OTA's nMOS cascodes sat at Vds = 54 mV against Vdsat = 107 mV (XMRC 47
+       against 109 mV) while the pair kept 180 mV over its Vdsat.
+     - serious
+     - The pair's fingers went from 10 to 7 um, which moves 25 mV from the tail (which had 60 mV to
+       spare) to the cascodes. The rest is not reached: the boosters set the pair's Vds with a
+       weak-inversion Vgs that falls by 150 mV from -40 to 85 C, so the pair has spare at cold and
+       none at fast_hot. Wider cascodes (6 mV), a wider output device (the reference branch's
+       cascode no longer tracks) and a weaker booster (GBW 46 MHz at fast_hot) were tried; see the
+       design notes. The cascodes stay about 20 mV into triode at slow_cold, where the boost keeps
+       the OTA's gain at 87 dB.
+     - ``ota_block`` (gain, GBW) and ``ota_headroom`` (each device's Vds less Vdsat, schematic
+       only) at every corner, ``make ota-headroom``; project row ``ota_gbw`` on the extracted OTA.
+   * - The kit's gate current has no local mismatch, so the offset row cannot see a leakage
+       difference at X (about 0.4 nA a side at fast_hot).
+     - serious
+     - ``offset`` prints each side's leakage into X and their difference, from each chain's drop and
+       its resistance measured in the same run; the design notes' offset budget adds a stated 10%
+       leakage difference times Rc to the simulated worst case.
+     - ``offset`` at every corner (``leak_p_na``, ``leak_n_na``, ``leak_diff_na``, ``rc_low_mohm``).
+   * - The settle pulse collapsed on slow supply ramps (0.86 V peak for 100 us, 0.51 V for 300 us),
+       because RAMP followed VDD only above 25 mV/us.
+     - serious
+     - Not fixed. A slow-ramp detector (2 pF charged through a pMOS diode, its current copied 48
+       times into RAMP) held the pulse for ramps from 10 us to 1 ms in a bench of the bias cell
+       alone, but its diode carries no current at DC, and in the stage the operating point landed
+       with it on at fast_cold and slow_cold (SETTLE high, corner 52 to 61 kHz) or did not converge.
+       It was taken out; the project row stands in ``signoff/pending`` with its figure.
+     - ``startup`` adds a 1 ms ramp at GAIN 5 in the low range (project row ``startup_slow_ramp``)
+       and watches 250 us past each ramp's end.
+   * - ``ota_loop``'s runs printed "Pivot for step ... not found" at typical.
+     - minor
+     - The bench's DC test copy of the gain network left its unused taps on off switches only; each
+       is tied to mid-supply through 10 MOhm. The operating point still reaches its solution by
+       source stepping after gmin stepping fails in every stage bench; the r3_cmc resistors warn of
+       voltages beyond their vmax during the stepping.
+     - ``ota_loop`` at every corner.
+   * - Crossings of the specification's ranges (ss with bcs passives, ff with wcs passives, ff at
+       1.08 V and 85 C, ss at 1.32 V and -40 C) were not run.
+     - serious
+     - ``make crossings`` runs each block's shortest bench there; the results are in the crossings
+       record.
+     - ``make crossings`` (outside CI).

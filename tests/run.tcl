@@ -70,5 +70,51 @@ if {![file exists $built]} {
     report ctrl_built $cellsok "unexpected lines in $built"
 }
 
+# loop gain script: known loops run through benches/loop_gain.ngs, which every loop bench sources
+# run a deck from the project's root, with its .param lines replaced, and read its name = number lines
+proc ngrun {name params} {
+    global root cases work
+    set fh [open $cases/$name.sp]
+    set text [read $fh]
+    close $fh
+    dict for {key value} $params { regsub -line "^\\.param $key=.*\$" $text ".param $key=$value" text }
+    set deck $work/$name[join [dict values $params] _].sp
+    set fh [open $deck w]
+    puts -nonewline $fh $text
+    close $fh
+    if {[catch {exec ngspice -b $deck 2>@1} log]} { return [list 1 $log {}] }
+    set figures {}
+    foreach line [split $log \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> key value] && [string is double -strict $value]} { dict set figures $key $value }
+    }
+    return [list 0 $log $figures]
+}
+
+# each figure within tol of its expected value (a relative tolerance where rel is set)
+proc near {name figures expected} {
+    set bad {}
+    foreach {key want tol} $expected {
+        if {![dict exists $figures $key]} { lappend bad "$key missing"; continue }
+        set got [dict get $figures $key]
+        if {abs($got - $want) > $tol} { lappend bad "$key = $got, want $want +- $tol" }
+    }
+    report $name [expr {[llength $bad] == 0}] [join $bad "; "]
+}
+
+cd $root
+puts "tests: loop gain script on known loops"
+# T = 4 at DC: 12.04 dB, 104.48 deg at 924.9 kHz; a factor of 2 moves the gain by 6 dB and the
+# crossover by half an octave, and a sign error moves the low-frequency phase by 180 deg (the
+# negative loop sits below -180 deg wherever its gain is above 0 dB)
+set known {lf_db 12.041 0.02 lf_deg 0 0.5 fc_hz 924914 2000 pm_deg 104.48 0.3 min_deg -75.0 0.3}
+foreach {name params expected} [list \
+        loop_se {tsign 1} $known \
+        loop_se {tsign -1} {lf_db 12.041 0.02 lf_deg -180 0.5 fc_hz 924914 2000 min_deg -255.0 0.3} \
+        loop_dm {} $known] {
+    lassign [ngrun $name $params] status log figures
+    set label $name[join [dict values $params] _]
+    if {$status} { report $label 0 $log } else { near $label $figures $expected }
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -7,7 +7,7 @@ digital pins are driven through 1 kOhm. Gains are taken from the input pins.
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| `offset` | operating point at 30 dB, both ranges, 30 mismatch samples a corner | `residual_mv`, `x_minus_out_p_mv`, `x_minus_out_n_mv` |
+| `offset` | operating point at 30 dB, both ranges, 30 mismatch samples a corner; each chain's resistance from +-0.1 nA in the low range | `residual_mv`, `x_minus_out_p_mv`, `x_minus_out_n_mv`, `leak_p_na`, `leak_n_na`, `leak_diff_na`, `rc_low_mohm` |
 | `hpf` | AC at each gain and range | `low_khz`, `high_khz`, `spread_low`, `spread_high`, `tap_share_pct`, `ron_rd_ohm` |
 | `hpf_mismatch` | AC at 0 and 30 dB, both ranges, 30 mismatch samples a corner | `low_khz`, `high_khz` |
 | `gain` | AC at 100 kHz at each gain and range | `error_db` |
@@ -19,14 +19,42 @@ digital pins are driven through 1 kOhm. Gains are taken from the input pins.
 | `noise` | .noise at 30 dB, 1 MHz | `input_nv` (to the source EMF), `input_pin_nv`, `ron_tap_ohm` |
 | `supply` | transient, idle current after power-up | `current_ma` |
 | `hd3` | transient from the operating point, 200 kHz at 0.8 Vpp output, both ranges | `suppression_db`, `out_vpp`, `x_shift_mv`, `a2_tail_v`, `offset_mv` |
-| `startup` | 10 us supply ramp with X at 0 V, HPSEL 0 and 1, GAIN 0 and 5 | `settle_us` |
+| `startup` | 10 us supply ramp with X at 0 V, HPSEL 0 and 1, GAIN 0 and 5, and a 1 ms ramp at GAIN 5, low range; 250 us past each ramp | `settle_us` (from the start of the 10 us ramp), `settle_slow_us` (from the end of the 1 ms ramp), `settle_pulse_us` |
 | `main` | power-up transient at 30 dB, high range, 20 mV offset and a 100 kHz tone | `offset_mv`, `gain_error_db` |
+| `steps` | transient from the operating point at 0 dB: 50 mV source common-mode step, 20 uA common-mode pulse, 50 mV differential step, 0.5 mA pulses into each rail | `cm_step_peak_mv`, `cm_step_settle_us`, `cm_pulse_peak_mv`, `cm_pulse_settle_us`, `dm_overshoot_pct`, `dm_settle_us`, `sat_low_recover_us`, `sat_high_recover_us` |
+| `ota_block` | the OTA alone, its loop opened above a microhertz by a DC servo, loaded by the gain string (32 kOhm), the pins (20 kOhm, 1 pF) and 0.3 pF | `dc_gain_db`, `gbw_mhz` (gain times frequency at 1 MHz), `unity_mhz` |
+| `ota_headroom` | the OTA as in `ota_block`, operating point; schematic only, for it reads device quantities | each first-stage device's Vds less Vdsat (`*_margin_mv`) |
+| `a2_gain` | A2 alone with its CMFB, opened above a microhertz by a DC servo, 5 pF and 20 kOhm a side | `a0_db`, `gbw_hz` |
+| `c0_cap` | C0's two sides, AC | `c_pf` (each side), `mismatch_pct` |
 
 ## Breaking the loops
 
 Every loop-gain bench uses the double injection of Middlebrook, combined as Tian does, at a point
 where a 0 V source changes nothing at DC, so the operating point is that of the closed loop and the
-loading of both sides is included.
+loading of both sides is included. Each bench names the driving node, the loaded node and the
+current through its probe, and sources one combination, `benches/loop_gain.ngs`, which prints the
+margin, the crossover, the gain and phase at the first point, and the lowest phase where the gain is
+above 0 dB. `make test` runs that script on known loops (T = 4 single-ended and differential, and
+T = -4), tight enough to catch a sign or a factor of 2. The sweeps start at 0.01 Hz, below every
+pole of the offset loop.
+
+Two loops read -180 deg at DC, and both are harmless:
+
+- `ota_loop`, differential (-180 deg, 90 dB). With the OTA's outputs broken, nothing holds OUTP:
+  OUTP drives X through Rc, A2 integrates X onto its output, and Rd carries that into the tap,
+  which the Rb part of the string returns to OUTP with the same sign. That local loop is the offset
+  loop seen from the wrong side; it runs away only while the OTA's outputs are cut. In the stage
+  the OTA holds OUTP, and the offset loop is negative (`dcoc_loop`). The broken system has one
+  pole in the right half plane, so the measured return ratio must go round -1 once, which it does
+  as its phase returns from -180 deg to cross 0 dB with 74 deg and more of margin. `steps` shows a
+  differential step without overshoot at every corner.
+- `ota_loop`, common mode (-180 deg, 78 dB). With the CMFB broken, the input common mode follows
+  the output common mode through the strings, and the OTA's first stage returns it with a gain of
+  about +17, from the tail's output conductance and a 0.1% mismatch of the tail current's split
+  between the pair and the load reference (the design review's table gives the analysis). That
+  path carries about 0.1 uA per volt, against the tens of microamperes the CMFB commands, so a
+  saturated CMFB still restores the common mode. `steps` drives both outputs into each rail with
+  0.5 mA and the common mode recovers within a few microseconds at every corner.
 
 - `ota_loop`, differential: a 0 V source in series with each OTA output, between the OTA's pins and
   the net that carries the loads, gain network and chain, with an antisymmetric voltage run and an
@@ -41,11 +69,12 @@ loading of both sides is included.
 - `dcoc_loop`: the probe sits between A2's outputs and the Rd network's inputs, so the loop through
   OTA, chain, A2 and Rd is measured with A2's own C0 loop closed. The settle mode is forced by taking
   the chain's SETTLE pin off the bias timer and driving it high through 1 kOhm.
-- `replica_loop`: the break is inside the replica, between its amplifier's output and the 2 kOhm
-  isolation resistor to VGC. The series voltage is applied as its Norton equivalent, a current
-  VZ/RG out of the amplifier's output and into VGC, so nothing is inserted in the loop.
+- `replica_loop`: the whole stage, with the break inside the replica, between its amplifier's
+  output and the 2 kOhm isolation resistor to VGC. The series voltage is applied as its Norton
+  equivalent, a current VZ/RG out of the amplifier's output and into VGC, so nothing is inserted in
+  the loop; the loaded side then sits at V(VA) + VZ behind the resistor.
 
-`ota_loop`, `hpf`, `dcoc_amp_loop` and `dcoc_loop` repeat the instance list of `amidcoc` with their
-probes in place, so they must follow any change to the top level. Benches that reach inner nets by
-name (the OTA's and A2's SENSE and SENSEG, A2's TAIL and CMCTRL, the OTA's GATE, X) need those nets
-labelled once the cells are drawn.
+`ota_loop`, `hpf`, `dcoc_amp_loop`, `dcoc_loop` and `replica_loop` repeat the instance list of
+`amidcoc` with their probes in place, so they must follow any change to the top level. Benches that
+reach inner nets by name (the OTA's and A2's SENSE and SENSEG, A2's TAIL and CMCTRL, the OTA's GATE,
+X) find them labelled in the drawn cells.

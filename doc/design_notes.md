@@ -144,3 +144,69 @@ which is not kept in the project.
   point for the probe.
 - A weak-inversion CMFB pair cut the CM margin to 47 to 51 degrees. The pair went back to W/L = 2
   and Cc rose from 2 to 2.5 pF (56 to 63 degrees).
+
+## Review of the first landing (issue 6)
+
+- `replica_loop` combined its injections with the current ratio's sign inverted and read the
+  replica margin 8 to 13 degrees high. Cause: each loop bench carried its own copy of the Tian
+  combination. Fix: one combination, `benches/loop_gain.ngs`, sourced by every loop bench and
+  tested on known loops by `make test`; the replica loop now runs in the whole stage.
+- With the CMFB broken the stage's common-mode return ratio was -180 deg at DC. Cause: the input
+  common mode follows the output common mode through the strings, and the OTA's first stage returns
+  it with a gain of +23 (open CMFB), from the tail's 120 uS output conductance at 0.3 V and a
+  mismatch of the increments: the 1 um bleeds at the pair's drains grew with the input common mode
+  while the 12 um reference bleed did not. Fix: each side's bleed is eight fingers of the reference
+  bleed (gain +17). The remaining 0.1% split error of the tail's increments between pair and load
+  reference has no size that removes it; it is shown harmless by `steps` (design review table).
+- The OTA's nMOS cascodes sat 45 to 54 mV into triode at slow_cold, with the pair 180 mV over its
+  Vdsat, while at fast_hot the pair was 39 mV into triode with the cascodes 300 mV over. Cause: the
+  boosters hold the pair's Vds at one weak-inversion Vgs, which falls by about 150 mV from -40 to
+  85 C. Attempts, by `make ota-headroom` on the schematic, margins at slow_cold / fast_hot:
+  1. Pair fingers 10 to 7 um (Vgs up 25 mV, tail margin 61 to 40 mV): cascodes -20 mV, pair -50
+     mV at fast_hot, GBW at 1 MHz 101 MHz at slow_hot. Kept.
+  2. Cascodes 120 to 192 um: 6 mV more. Not kept.
+  3. Output devices 50 to 100 um, which lifts the first stage's output: main cascodes +26 mV, but
+     the reference cascode stays at -27 mV (its drain is the load gate, not the first stage's
+     output, so the reference branch stops copying the main one), the pMOS cascodes fall 40 mV into
+     triode at fast_hot and the gain there drops to 72 dB. Not kept.
+  4. Booster current halved: cascodes -2 mV, but the pair 82 mV into triode at fast_hot and the GBW
+     there 46 MHz. Not kept.
+  A level with the opposite temperature slope (a PTAT difference of two Vgs) would set the pair's
+  Vds properly; it is left for a later pass. The boosted cascodes keep the gain at 87 dB at
+  slow_cold.
+- The settle pulse collapses on supply ramps slower than 25 mV/us, because RAMP follows VDD only
+  through its 2.1 pF against the 52 nA sink. A slow-ramp detector (2 pF through a pMOS diode, its
+  current copied 48 times into RAMP) held the pulse for every ramp from 10 us to 1 ms in a bench of
+  the bias cell alone, ending it 100 to 150 us after the ramp. In the stage it failed: the diode
+  carries no current at DC, so its node is undefined there, and at fast_cold and slow_cold the
+  operating point landed with the copy on (SETTLE high, the corner at 52 to 61 kHz in `hpf`) or did
+  not converge (`startup`, `steps`). It was taken out. A detector whose every node has a DC current
+  (a standing bias in the diode with its copy subtracted at RAMP) is the next attempt.
+- The first fault aimed at the offset row, C0 returned to the wrong A2 outputs, stopped ngspice's
+  transient ("timestep too small") instead of failing the row, and a crash is no catch. The planted
+  circuit fault crosses the Rd strings instead, which the main offset row reads as 1.1 V.
+
+## Offset budget
+
+The offset row draws the kit's mismatch for transistors and resistors; the kit's gate current has
+none, so a leakage difference at X does not appear in it. `offset` prints each side's leakage into
+X, which is the chain's own gate current less A2's: 0.36 to 0.46 nA a side at fast_hot, with a
+simulated difference of at most 0.015 nA (from the chains' mismatch; run `signoff sim
+signoff/amidcoc.toml offset --corner fast_hot` of 2026-12-23, schematic OTA, extracted A2 and C0).
+A difference of 10% of 0.46 nA times the low range's 32 MOhm puts 1.5 mV at the output, which with
+the simulated worst case of 1.9 mV (fast_hot) gives 3.4 mV against the 6 mV limit.
+
+## Layout
+
+- In `-dnull` batch, `magic::gencell` with an instance name fails; the scripts call the
+  generators' make or draw procedures and place the cell with `getcell`.
+- Vias flush with a stripe's end fail the via enclosure rules; metal runs 0.1 um past them.
+- The MOS generator puts Via1 and Metal2 on every terminal by default, which shorts the scripts'
+  own Metal2 tracks; A2 draws with `viasrc 0 viadrn 0 viagate 0`. The rppd generator's head vias
+  leave Metal2 under its minimum area: `vias 0`.
+- Magic writes rppd without EXTBlock; A2's script sets the cell's `MASKHINTS_EXTBLOCK` property to
+  one rectangle a resistor, each a separate argument (a single quoted string keeps only the first).
+- C0's stripes on alternating halves of each row (+,-,+,-) gave the two sides 3% different loads to
+  VSS; the pattern +,-,-,+ brings it to 0.1%. C0's bottom plates on Metal4 gave 115 fF between
+  the two A2 outputs; on Metal2 it is 60 fF.
+- The kit's cmim corners move only the area term, so C0 moves by +-9.9%, not 10%, between corners.
