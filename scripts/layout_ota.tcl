@@ -65,19 +65,20 @@ set ota_table {
 }
 # PAIR: XM1 16 fingers, XM2 16, XMRP 1, XMRN 1, and one dummy finger at each end (gate, source
 # and drain on TAIL, so it changes no net).
-# rppd: name w l(segment) segments; the segments are joined in series by Metal2
+# rppd arrays: name  w  l (of a segment)  segments. An array's segments are joined in series by
+# Metal2 (a resistor's total length is the sum of its arrays'; the schematic keeps one resistor).
 set ota_res {
-    XRSB   0.5 39.14 5
-    XRSC   0.5 58.6  1
+    XRSB   0.5 19.57 10
+    XRSC   0.5 14.65 4
     XRZP   2   9.0   1
     XRZN   2   9.0   1
-    XRSP   0.5 39.15 10
-    XRSN   0.5 39.15 10
-    XRDG1  0.5 39.13 6
-    XRDG2  0.5 39.11 2
+    XRSP   0.5 43.5  9
+    XRSN   0.5 43.5  9
+    XRDGA  0.5 39.13 6
+    XRDGB  0.5 39.11 2
     XRSG   1   7.6   1
     XRSL   0.5 39.14 50
-    XRSLS  0.5 58.6  1
+    XRSLS  0.5 29.3  2
 }
 # cap_cmim: name w l nx ny (units above 30 um a side, the schematic lists the same units)
 set ota_caps {
@@ -267,6 +268,83 @@ proc ota_ntap {x1 y1 x2 y2 {m2 1}} {
     if {$m2} {
         ota_paint via1 [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
     }
+}
+
+
+# ---------------------------------------------------------------- passives
+# an rppd array from the table, centred at x y; its segments are 0.98 um apart
+proc ota_rarr {name x y} {
+    global ota_res ota_r ota_ext
+    set i [lsearch -exact $ota_res $name]
+    lassign [lrange $ota_res [expr {$i + 1}] [expr {$i + 3}]] w l n
+    set cell [ota_cell rppd [list w $w l $l nx $n bar 0 guard 0 doports 0]]
+    ota_place $name $cell $x $y
+    set p [expr {$w + 0.48}]
+    set ota_r($name) [list $x $y $w $l $n $p]
+    # EXTBlock (111/0), which Magic does not write for rppd: 0.18 um around the poly
+    set hx [expr {($n - 1) * $p / 2.0 + $w / 2.0 + 0.18}]
+    set hy [expr {$l / 2.0 + 0.43 + 0.18}]
+    lappend ota_ext [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+proc ota_rx {name k} { global ota_r; lassign $ota_r($name) x y w l n p; return [expr {$x + ($k - ($n - 1) / 2.0) * $p}] }
+proc ota_ry {name side} {   ;# centre of the end pads, top (t) or bottom (b)
+    global ota_r; lassign $ota_r($name) x y w l
+    return [expr {$side eq "t" ? $y + $l / 2.0 + 0.24 : $y - $l / 2.0 - 0.24}]
+}
+# Metal2 joining the end pads of segment k of a and segment j of b on one side
+proc ota_rjoin {a k b j side} {
+    global ota_r; set hw [expr {[lindex $ota_r($a) 2] / 2.0 - 0.07}]
+    set y1 [ota_ry $a $side]; set y2 [ota_ry $b $side]
+    ota_paint metal2 [expr {[ota_rx $a $k] - $hw}] [expr {min($y1, $y2) - 0.14}] \
+        [expr {[ota_rx $b $j] + $hw}] [expr {max($y1, $y2) + 0.14}]
+}
+# the segments of an array in series: tops joined after even segments, bottoms after odd ones
+proc ota_rserp {name} {
+    global ota_r; set n [lindex $ota_r($name) 4]
+    for {set k 0} {$k < $n - 1} {incr k} {
+        ota_rjoin $name $k $name [expr {$k + 1}] [expr {$k % 2 ? "b" : "t"}]
+    }
+}
+# a terminal: via2 on the end pad of segment k, with the pad's Metal2 lengthened outward
+proc ota_rterm {name k side} {
+    global ota_r; set hw [expr {[lindex $ota_r($name) 2] / 2.0 - 0.07}]
+    set x [ota_rx $name $k]; set y [ota_ry $name $side]
+    set d [expr {$side eq "t" ? 0.45 : -0.45}]
+    ota_paint metal2 [expr {$x - $hw}] [expr {$y - 0.14}] [expr {$x + $hw}] [expr {$y + $d}]
+    ota_paint metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    ota_via $x $y 2 3
+}
+# a cap_cmim from the table, centred at x y. e: half-size of the bottom plate; t: the tabs'
+# offset from the centre (one unit: the centre)
+proc ota_carr {name x y} {
+    global ota_caps ota_c
+    set i [lsearch -exact $ota_caps $name]
+    lassign [lrange $ota_caps [expr {$i + 1}] [expr {$i + 4}]] w l nx ny
+    set cell [ota_cell cap_cmim [list w $w l $l nx $nx ny $ny doports 0]]
+    ota_place $name $cell $x $y
+    if {$nx == 1} { set e [expr {$w / 2.0 + 0.6}]; set t 0.0 } else {
+        set e [expr {$w + 1.5}]; set t [expr {0.3 + ($w + 1.2) / 2.0}] }
+    set ota_c($name) [list $x $y $e $t]
+}
+# top plate (TopMetal1) out through the top (t) or bottom (b) edge at x offset dx, down to Metal4
+proc ota_ctop {name dx side} {
+    global ota_c; lassign $ota_c($name) x y e
+    set s [expr {$side eq "t" ? 1 : -1}]
+    set xc [expr {$x + $dx}]
+    ota_paint metal6 [expr {$xc - 0.82}] [expr {$y + $s * ($e - 1.0)}] [expr {$xc + 0.82}] [expr {$y + $s * ($e + 2.4)}]
+    set yv [expr {$y + $s * ($e + 1.8)}]
+    ota_via $xc $yv 4 6 0.62 0.62
+    return [list $xc $yv]
+}
+# bottom plate (Metal5) out through an edge at x offset dx, down to Metal4
+proc ota_cbot {name dx side} {
+    global ota_c; lassign $ota_c($name) x y e
+    set s [expr {$side eq "t" ? 1 : -1}]
+    set xc [expr {$x + $dx}]
+    ota_paint metal5 [expr {$xc - 0.5}] [expr {$y + $s * ($e - 0.5)}] [expr {$xc + 0.5}] [expr {$y + $s * ($e + 1.5)}]
+    set yv [expr {$y + $s * ($e + 1.0)}]
+    ota_via $xc $yv 4 5 0.4 0.4
+    return [list $xc $yv]
 }
 
 # ---------------------------------------------------------------- start the cell
@@ -743,6 +821,174 @@ foreach {d f} {XMCS 0 XMCR 1 XMSLA 1 XMSLB 0} {
     ota_vw metal4 $x $y 81.0 0.4
 }
 
+
+# ---------------------------------------------------------------- passives and their wiring
+set ota_ext {}
+# lower left: VSC bias resistors
+ota_rarr XRSC -67.0 10.54
+ota_rarr XRSB -59.0 13.0
+ota_rserp XRSC
+ota_rserp XRSB
+ota_paint metal2 -69.0 0.0 -50.0 2.0
+ota_rterm XRSC 0 b
+ota_paint metal2 [expr {[ota_rx XRSC 0] - 0.18}] 1.0 [expr {[ota_rx XRSC 0] + 0.18}] [ota_ry XRSC b]
+ota_rterm XRSC 3 b
+ota_rterm XRSB 0 b
+ota_rterm XRSB 9 b
+# VDD to XRSB down the left VDD spine; VSC and SCR up on Metal4 and across on Metal3
+foreach x {-49.5 49.5} {
+    ota_paint metal2 [expr {$x < 0 ? $x - 0.3 : 32.6}] 53.5 [expr {$x < 0 ? -32.6 : $x + 0.3}] 55.5
+    ota_via $x 54.5 2 4 0.4 0.4
+}
+ota_vw metal4 -49.5 [ota_ry XRSB b] 54.5 0.6
+ota_hw metal3 [ota_ry XRSB b] [ota_rx XRSB 9] -49.5 0.4
+ota_via -49.5 [ota_ry XRSB b] 3 4 0.4 0.4
+foreach {x yl} [list [ota_rx XRSC 3] 23.8 [ota_rx XRSB 0] 23.0] {
+    ota_via $x [ota_ry XRSB b] 3 4 0.4 0.4
+    ota_vw metal4 $x [ota_ry XRSB b] $yl 0.4
+    ota_via $x $yl 3 4 0.4 0.4
+}
+# SCR to the source of XMSD
+set x [ota_sx XMSD 0]
+ota_hw metal3 23.8 [ota_rx XRSC 3] $x 0.3
+ota_vw metal3 $x 23.8 26.3 0.3
+ota_vias XMSD {0} 26.3
+# VSC: XMSD diode, XMQP/XMQN gates (Metal5 across the core), XRSB
+ota_hw metal3 23.0 [ota_rx XRSB 0] -34.29 0.3
+ota_gvia XMSD 0 t
+ota_vias XMSD {1} 27.5
+ota_paint metal3 [expr {[ota_gx XMSD 0] - 0.15}] 27.35 -34.14 27.65
+ota_vw metal3 [ota_gx XMSD 0] 27.5 [ota_gy XMSD t] 0.3
+foreach q {XMQP XMQN} {
+    set f [expr {$q eq "XMQP" ? 9 : 0}]
+    set x [ota_gx $q $f]
+    ota_gvia $q $f t
+    ota_vw metal3 $x [ota_gy $q t] 27.5 0.3
+    ota_via $x 24.0 3 5 0.4 0.4
+}
+ota_hw metal5 24.0 [ota_gx XMQP 9] [ota_gx XMQN 0] 0.6
+
+# VOP / VOM: the output straps joined on Metal4 beside the core, out to the Miller and sense networks
+foreach {s q o} {-1 XMQP XMOP 1 XMQN XMON} {
+    set xv [expr {$s * 33.0}]
+    ota_hw metal3 18.8 [expr {$s < 0 ? [ota_sx $q 9] : [ota_sx $q 1]}] $xv 0.6
+    ota_hw metal3 47.0 [expr {$s < 0 ? [ota_sx $o 1] : [ota_sx $o 5]}] $xv 0.6
+    ota_vw metal4 $xv 18.8 65.0 0.6
+    foreach yy {18.8 47.0 65.0} { ota_via $xv $yy 3 4 0.4 0.4 }
+}
+# Miller branches: XRZP/XRZN from FIRSTP/FIRSTN to the top plates (ZEROP/ZERON)
+foreach {s rz cm rs cs} {-1 XRZP XCMP XRSP XCSP 1 XRZN XCMN XRSN XCSN} {
+    ota_rarr $rz [expr {$s * 46.0}] 46.0
+    ota_carr $cm [expr {$s * 72.0}] 44.0
+    ota_carr $cs [expr {$s * 76.0}] 73.0
+    ota_rarr $rs [expr {$s * 63.5}] 90.75
+    lassign $ota_c($cm) cx cy ce ct
+    # FIRSTP/FIRSTN
+    ota_hw metal3 41.0 [expr {$s * 24.26}] [expr {$s * 46.0}] 0.6
+    ota_rterm $rz 0 b
+    ota_vw metal3 [expr {$s * 46.0}] 41.0 [ota_ry $rz b] 0.4
+    # ZEROP/ZERON: resistor top, Metal4 up, Metal5 across to the top plate
+    ota_rterm $rz 0 t
+    ota_via [expr {$s * 46.0}] [ota_ry $rz t] 3 4 0.4 0.4
+    lassign [ota_ctop $cm [expr {-$s * $ct}] t] xz yz
+    ota_vw metal4 [expr {$s * 46.0}] [ota_ry $rz t] $yz 0.6
+    ota_via [expr {$s * 46.0}] $yz 4 5 0.4 0.4
+    ota_hw metal5 $yz $xz [expr {$s * 46.0}] 1.0
+    # VOP/VOM: bottom plates, the sense resistor's lower end, along Metal3 at 65
+    lassign [ota_cbot $cm [expr {$s * $ct}] t] xb yb
+    ota_via $xb 65.0 3 4 0.4 0.4
+    ota_vw metal4 $xb $yb 65.0 0.62
+    lassign [ota_cbot $cs 0.0 b] xs ys
+    ota_vw metal4 $xs $ys 65.0 0.62
+    ota_via $xs 65.0 3 4 0.4 0.4
+    ota_hw metal3 65.0 $xb [expr {$s * 33.0}] 0.6
+    ota_rserp $rs
+    set k0 [expr {$s < 0 ? 0 : 8}]; set k1 [expr {$s < 0 ? 8 : 0}]
+    ota_rterm $rs $k0 b
+    ota_vw metal3 [ota_rx $rs $k0] 65.0 [ota_ry $rs b] 0.3
+    # SENSE: the resistor's top end and the sense capacitor's top plate, to the SENSE line
+    ota_rterm $rs $k1 t
+    ota_vw metal3 [ota_rx $rs $k1] [ota_ry $rs t] 114.0 0.3
+    lassign [ota_ctop $cs 0.0 t] xt yt
+    ota_vw metal4 $xt $yt 114.0 0.62
+    ota_via $xt 114.0 3 4 0.4 0.4
+}
+ota_hw metal3 114.0 -76.0 76.0 0.6
+
+# top block: slow-path resistor, gate resistor, CMFB degeneration, slow source resistor, slow cap
+ota_rarr XRSL  -27.0 102.5
+ota_rarr XRSG   -0.5 86.6
+ota_rarr XRDGA   5.0 102.5
+ota_rarr XRDGB  10.94 102.5
+ota_rarr XRSLS  14.0 97.59
+ota_carr XCSL   37.0 104.5
+ota_rserp XRSL
+ota_rserp XRDGA
+ota_rserp XRDGB
+ota_rjoin XRDGA 5 XRDGB 0 b
+ota_rserp XRSLS
+# SLOWG and SENSEG along Metal3 at 81.5
+ota_rterm XRSL 0 b
+ota_rterm XRSL 49 b
+ota_rterm XRSG 0 b
+ota_rterm XRSG 0 t
+ota_hw metal3 81.5 [ota_rx XRSL 0] [ota_gx XMSLA 1] 0.3
+ota_vw metal3 [ota_rx XRSL 0] 81.5 [ota_ry XRSL b] 0.3
+ota_via [ota_gx XMSLA 1] 81.5 3 4 0.4 0.4
+ota_hw metal3 81.5 [ota_gx XMCS 0] [ota_rx XRSG 0] 0.3
+ota_vw metal3 [ota_rx XRSL 49] 81.5 [ota_ry XRSL b] 0.3
+ota_vw metal3 [ota_rx XRSG 0] 81.5 [ota_ry XRSG b] 0.3
+ota_via [ota_gx XMCS 0] 81.5 3 4 0.4 0.4
+# SENSE: XRSG top up to the SENSE line
+ota_via [ota_rx XRSG 0] [ota_ry XRSG t] 3 4 0.4 0.4
+ota_vw metal4 [ota_rx XRSG 0] [ota_ry XRSG t] 114.0 0.6
+ota_via [ota_rx XRSG 0] 114.0 3 4 0.4 0.4
+# SENSET and REFT to XRDG
+ota_rterm XRDGA 0 b
+ota_rterm XRDGB 1 b
+ota_via -1.5 68.5 3 4 0.4 0.4
+ota_vw metal4 -1.5 68.5 83.5 0.4
+ota_via -1.5 83.5 3 4 0.4 0.4
+ota_hw metal3 83.5 -1.5 [ota_rx XRDGA 0] 0.3
+ota_vw metal3 [ota_rx XRDGA 0] [ota_ry XRDGA b] 83.5 0.3
+ota_via 6.0 68.5 3 4 0.4 0.4
+ota_vw metal4 6.0 68.5 81.5 0.4
+ota_via 6.0 81.5 3 4 0.4 0.4
+ota_hw metal3 81.5 6.0 [ota_rx XRDGB 1] 0.3
+ota_vw metal3 [ota_rx XRDGB 1] 81.5 [ota_ry XRDGB b] 0.3
+# VCM: XMCR and XMSLB gates joined above rail B
+ota_hw metal3 80.5 [ota_gx XMCR 1] [ota_gx XMSLB 0] 0.3
+ota_via [ota_gx XMCR 1] 80.5 3 4 0.4 0.4
+ota_via [ota_gx XMSLB 0] 80.5 3 4 0.4 0.4
+# SLOWS: XMSLS source up to XRSLS; XRSLS's other end and XCSL's bottom plate to the right VDD spine
+set x [ota_sx XMSLS 0]
+ota_via $x 60.5 2 4 0.2 0.2
+ota_vw metal4 $x 60.5 81.5 0.4
+ota_via $x 81.5 3 4 0.4 0.4
+ota_rterm XRSLS 0 b
+ota_rterm XRSLS 1 b
+ota_hw metal3 81.5 $x [ota_rx XRSLS 0] 0.3
+ota_vw metal3 [ota_rx XRSLS 0] 81.5 [ota_ry XRSLS b] 0.3
+ota_hw metal3 81.5 [ota_rx XRSLS 1] 49.5 0.3
+ota_vw metal3 [ota_rx XRSLS 1] 81.5 [ota_ry XRSLS b] 0.3
+ota_vw metal4 49.5 54.5 81.5 0.6
+ota_via 49.5 81.5 3 4 0.4 0.4
+lassign $ota_c(XCSL) cx cy ce ct
+lassign [ota_cbot XCSL $ct b] xb yb
+ota_hw metal5 $yb $xb 49.5 1.0
+ota_via 49.5 $yb 4 5 0.4 0.4
+# SLOWO: XCSL's top plate over Metal5 to the slow mirror's output (Metal4 at XMSLS's gate)
+lassign [ota_ctop XCSL [expr {-$ct}] b] xt yt
+set x [ota_gx XMSLS 0]
+ota_hw metal5 $yt $xt $x 1.0
+ota_via $x $yt 4 5 0.4 0.4
+ota_vw metal4 $x 74.5 $yt 0.4
+
+# EXTBlock over every rppd array, written by Magic as a mask hint of the top cell
+set ota_h {}
+foreach v $ota_ext { lappend ota_h [expr {round($v * 200.0)}] }
+property MASKHINTS_EXTBLOCK [join $ota_h]
+
 # ---------------------------------------------------------------- labels
 ota_label VDD metal2 0.0 54.5 1
 ota_label VSS metal2 0.0 1.0 2
@@ -752,6 +998,9 @@ ota_label VOP metal3 -40.5 18.8 5
 ota_label VOM metal3 40.5 18.8 6
 ota_label VCM metal4 [ota_gx XMCR 1] 80.5 7
 ota_label IBN metal3 [ota_gx XMB 0] [ota_gy XMB t] 8
+ota_label SENSE metal3 0.0 114.0
+ota_label SENSEG metal3 -2.0 81.5
+ota_label GATE metal4 2.0 50.0
 
 # ---------------------------------------------------------------- write
 select top cell

@@ -71,9 +71,11 @@ bash .ci/run          # installs what is missing, builds, signs off, runs the te
 make test             # the tests alone, after make
 ```
 
-`.ci/run` needs the tools of this machine on PATH: ngspice 45, Yosys with `read_slang`, tclsh 8.6
-and `signoff`, the project's sign-off command, with the IHP SG13G2 kit under `$PDK_ROOT`.
-`signoff run signoff/amidcoc.toml` prints one verdict as its last line, and only a last line of
+`.ci/run` needs the tools of this machine on PATH: ngspice 45, Yosys with `read_slang`, Magic,
+tclsh 8.6 and `signoff`, the project's sign-off command, with the IHP SG13G2 kit under `$PDK_ROOT`.
+CI signs off every configuration in `signoff/`: the stage (`amidcoc.toml`), and A2, C0 and the OTA
+alone (`amidcoc_dcoc_amp.toml`, `amidcoc_c0.toml`, `amidcoc_ota.toml`), each drawn cell with its
+DRC, LVS and extraction and one row on the block. `signoff run CONFIG` prints one verdict as its last line, and only a last line of
 `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
 `.ci/run` took 20 minutes (1210 s) on 8 cores in a fresh clone with an empty HOME, nearly all of
 it in `signoff run`; the build and the tests take seconds.
@@ -94,9 +96,9 @@ it in `signoff run`; the build and the tests take seconds.
 | Cell | File | Contents |
 |---|---|---|
 | amidcoc | `cells/amidcoc.spice` | instances only |
-| amidcoc_ota | `cells/amidcoc_ota.spice` | two-stage fully differential Miller OTA with continuous-time CMFB |
-| amidcoc_dcoc_amp | `cells/amidcoc_dcoc_amp.spice` | A2, fully differential two-stage Miller amplifier with CMFB |
-| amidcoc_c0 | `cells/amidcoc_c0.spice` | the two 5 pF C0 capacitors |
+| amidcoc_ota | `cells/amidcoc_ota.spice` | two-stage fully differential Miller OTA with continuous-time CMFB; layout script `scripts/layout_ota.tcl` in progress (devices placed, not wired) |
+| amidcoc_dcoc_amp | `cells/amidcoc_dcoc_amp.spice` | A2, fully differential two-stage Miller amplifier with CMFB; drawn by `scripts/layout_a2.tcl`, 88.7 x 181.8 um (16,136 um2) |
+| amidcoc_c0 | `cells/amidcoc_c0.spice` | the two 5 pF C0 capacitors, eight 20.33 um units a side in a common-centroid 4 x 4 core with a dummy ring; drawn by `scripts/layout_c0.tcl`, 146.9 x 146.9 um (21,574 um2) |
 | amidcoc_gain_network | `cells/amidcoc_gain_network.spice` | the 32 kOhm rppd strings, tap switches and differential shunts |
 | amidcoc_rd_network | `cells/amidcoc_rd_network.spice` | the Rd strings and their switches |
 | amidcoc_rc_chain | `cells/amidcoc_rc_chain.spice` | the triode chains with the range and settle bypasses |
@@ -108,9 +110,12 @@ it in `signoff run`; the build and the tests take seconds.
 
 | Target | What it does |
 |---|---|
-| `make` | synthesises the decoder with Yosys and writes its SPICE netlist to `build/ctrl/` |
+| `make` | synthesises the decoder with Yosys and writes its SPICE netlist to `build/ctrl/`, and draws A2 and C0 with Magic into `build/gds/` (`make layout`) |
+| `make pictures` | draws the layout PNGs in `doc/` from the built GDS with KLayout (outside CI) |
+| `make crossings` | every block's shortest bench at the crossing corners, into `doc/crossings.md` (outside CI) |
+| `make ota-headroom` | the OTA's first-stage Vds less Vdsat at every corner, on the schematic (outside CI) |
 | `make main` | runs the main bench at `CORNER` (default typical) with `signoff sim` |
-| `make test` | the project's own tests (decoder netlist writer) |
+| `make test` | the project's own tests (decoder netlist writer, loop-gain script on known loops) |
 | `make signoff` | `signoff run signoff/amidcoc.toml` |
 | `make devices` | rewrites `doc/devices.md` from the kit's models (outside CI) |
 
