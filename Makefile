@@ -19,13 +19,13 @@ $(CTRL)/amidcoc_ctrl.v: rtl/amidcoc_ctrl.sv scripts/ctrl_synth.tcl
 $(CTRL)/amidcoc_ctrl.spice: $(CTRL)/amidcoc_ctrl.v scripts/ctrl_spice.tcl
 	tclsh scripts/ctrl_spice.tcl $< $(STDCELL_SPICE) $@
 
-# drawn core: A2 and C0 from the kit's device generators (the OTA's script is in progress)
+# drawn core: A2, C0 and the OTA from the kit's device generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := amidcoc_dcoc_amp amidcoc_c0
+LAYOUT_CELLS := amidcoc_dcoc_amp amidcoc_c0 amidcoc_ota
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS) &: scripts/layout.tcl scripts/layout_a2.tcl scripts/layout_c0.tcl
+$(LAYOUT_GDS) &: scripts/layout.tcl scripts/layout_procs.tcl scripts/layout_a2.tcl scripts/layout_c0.tcl scripts/layout_ota.tcl
 	mkdir -p build/gds
 	rm -f $(LAYOUT_GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/layout.tcl > build/gds/layout.log 2>&1 || { tail -20 build/gds/layout.log; exit 1; }

@@ -26,6 +26,7 @@ RG2 g2 gain2 1k
 RHP hp hpsel 1k
 
 XDUT vdd 0 inp inn outp outn ibias gain0 gain1 gain2 hpsel amidcoc
+.include $ROOT/benches/stage_nodeset.inc
 
 * loads
 CLP outp 0 1p

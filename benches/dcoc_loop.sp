@@ -53,6 +53,11 @@ CLN outn 0 1p
 RLP outp mid 20k
 RLN outn mid 20k
 
+* the settle timer's output low and the loops near mid-supply as the operating point's first guess
+* (why: the head of benches/stage_nodeset.inc)
+.nodeset v(vcm)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2} v(xp)={vdd/2} v(xn)={vdd/2}
++ v(aop)={vdd/2} v(aon)={vdd/2} v(vgc)={vdd-0.2} v(settle)=0
+
 .control
 * 12 gain and range cases, then the settle mode at 0 dB
 set codes = ( 0 1 2 3 4 5 0 1 2 3 4 5 0 )
@@ -70,8 +75,9 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13
   alter idp acmag = 0
   alter idn acmag = 0
   ac dec 20 1m 100meg
-  let tv = -(v(aop)-v(aon))/(v(aop_rd)-v(aon_rd))
-  set voltrun = $curplot
+  let lg_vd = v(aop) - v(aon)
+  let lg_vl = v(aop_rd) - v(aon_rd)
+  set lg_vplot = $curplot
 
   * inject a differential current at A2's side of the same break
   alter vdp acmag = 0
@@ -79,31 +85,20 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13
   alter idp acmag = 0.5
   alter idn acmag = -0.5
   ac dec 20 1m 100meg
-  let ixp = -i(vdp)
-  let ixn = -i(vdn)
-  let ti = -((ixp-0.5)-(ixn+0.5))/(ixp-ixn)
-
-  * combine both injections into the exact loop gain
-  let tvv = {$voltrun}.tv
-  let t = (tvv*ti-1)/(tvv+ti+2)
-  let t_db = db(t)
-  let t_deg = 180/pi*cph(t)
-  let fc = -1
-  meas ac fc when t_db=0 fall=1
-  if fc > 0
-    meas ac phc find t_deg at=fc
-    let pm_deg = 180+phc-360*floor((phc+360)/360)
-    let fc_khz = fc/1000
-  else
-    let pm_deg = -999
+  * current from A2's outputs through the probe into the Rd network, differential
+  let lg_il = -i(vdp) + i(vdn)
+  let lg_iinj = 1
+  source $ROOT/benches/loop_gain.ngs
+  let pm_deg = lg_pm_deg
+  let fc_khz = lg_fc/1000
+  if lg_fc < 0
     let fc_khz = -999
   end
-  let phase_lf_deg = t_deg[0]-360*floor((t_deg[0]+180)/360)
-  let gain_lf_db = t_db[0]
   echo "pm_deg = $&pm_deg"
   echo "fc_khz = $&fc_khz"
-  echo "phase_lf_deg = $&phase_lf_deg"
-  echo "gain_lf_db = $&gain_lf_db"
+  echo "phase_lf_deg = $&lg_lf_deg"
+  echo "gain_lf_db = $&lg_lf_db"
+  echo "min_phase_deg = $&lg_min_deg"
   alter idp acmag = 0
   alter idn acmag = 0
 end

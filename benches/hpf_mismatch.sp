@@ -26,16 +26,13 @@ RG2 g2 gain2 1k
 RHP hp hpsel 1k
 
 XDUT vdd 0 inp inn outp outn ibias gain0 gain1 gain2 hpsel amidcoc
+.include $ROOT/benches/stage_nodeset.inc
 
 * loads
 CLP outp 0 1p
 CLN outn 0 1p
 RLP outp mid 20k
 RLN outn mid 20k
-
-* a guess of the working state, which spares the operating point most of its gmin steps
-.nodeset v(xdut.vcm)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xp)={vdd/2} v(xdut.xn)={vdd/2}
-+ v(xdut.aop)={vdd/2} v(xdut.aon)={vdd/2} v(xdut.vgc)={vdd-0.2}
 
 .control
 alterparam code = 5

@@ -24,10 +24,7 @@ RG2 high gain2 1k
 RHP hp hpsel 1k
 
 XDUT vdd 0 inp inn outp outn ibias gain0 gain1 gain2 hpsel amidcoc
-
-* test currents into X, for each side's chain resistance in the low range
-ITP 0 xdut.xp dc 0
-ITN 0 xdut.xn dc 0
+.include $ROOT/benches/stage_nodeset.inc
 
 * loads
 CLP outp 0 1p
@@ -35,11 +32,8 @@ CLN outn 0 1p
 RLP outp mid 20k
 RLN outn mid 20k
 
-* a guess of the working state, which spares the operating point most of its gmin steps
-.nodeset v(xdut.vcm)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xp)={vdd/2} v(xdut.xn)={vdd/2}
-+ v(xdut.aop)={vdd/2} v(xdut.aon)={vdd/2} v(xdut.vgc)={vdd-0.2}
-
 .control
+* each side's leakage into X is printed by the leakage bench, without mismatch
 foreach hp 0 1
   alterparam range = $hp
   reset
@@ -50,38 +44,6 @@ foreach hp 0 1
   echo "residual_mv = $&residual_mv"
   echo "x_minus_out_p_mv = $&x_minus_out_p_mv"
   echo "x_minus_out_n_mv = $&x_minus_out_n_mv"
-  if $hp = 0
-    * Each side's leakage into X (the chain's gate current, less A2's) is its drop over its own
-    * chain, whose resistance is measured with +-0.1 nA (the offset loop holds X, so the output
-    * moves). The kit's gate current has no local mismatch, so the difference printed here comes from
-    * the chains' mismatch alone; the offset budget in the design notes adds a stated difference.
-    let dropp = v(xdut.xp)-v(outp)
-    let dropn = v(xdut.xn)-v(outn)
-    set dropp = $&dropp
-    set dropn = $&dropn
-    alter ITP dc = 0.1n
-    alter ITN dc = 0.1n
-    op
-    let up_p = v(xdut.xp)-v(outp)
-    let up_n = v(xdut.xn)-v(outn)
-    set up_p = $&up_p
-    set up_n = $&up_n
-    alter ITP dc = -0.1n
-    alter ITN dc = -0.1n
-    op
-    let rc_p = ($up_p - (v(xdut.xp)-v(outp)))/0.2n
-    let rc_n = ($up_n - (v(xdut.xn)-v(outn)))/0.2n
-    alter ITP dc = 0
-    alter ITN dc = 0
-    let leak_p_na = $dropp/rc_p*1e9
-    let leak_n_na = $dropn/rc_n*1e9
-    let leak_diff_na = abs(leak_p_na - leak_n_na)
-    let rc_low_mohm = (rc_p + rc_n)/2e6
-    echo "leak_p_na = $&leak_p_na"
-    echo "leak_n_na = $&leak_n_na"
-    echo "leak_diff_na = $&leak_diff_na"
-    echo "rc_low_mohm = $&rc_low_mohm"
-  end
 end
 .endc
 .end

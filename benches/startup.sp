@@ -27,16 +27,14 @@ RG2 g2 gain2 1k
 RHP hp hpsel 1k
 
 XDUT vdd 0 inp inn outp outn ibias gain0 gain1 gain2 hpsel amidcoc
+* the working state, for the reference operating point; the uic transient ignores it
+.include $ROOT/benches/stage_nodeset.inc
 
 * load each output
 CLP outp 0 1p
 CLN outn 0 1p
 RLP outp mid 20k
 RLN outn mid 20k
-
-* guess the working state for the reference operating point; the uic transient ignores this
-.nodeset v(xdut.vcm)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2} v(xdut.xp)={vdd/2} v(xdut.xn)={vdd/2}
-+ v(xdut.aop)={vdd/2} v(xdut.aon)={vdd/2} v(xdut.vgc)={vdd-0.2}
 
 .save v(vdd) v(outp) v(outn) v(xdut.aop) v(xdut.aon) v(xdut.vgc) v(xdut.vcm)
 + v(xdut.xota.gate) v(xdut.xa2.cmctrl) v(xdut.settle) v(xdut.xp) v(xdut.xn)

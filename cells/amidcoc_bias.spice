@@ -32,12 +32,13 @@ XRV2 VCM VSS VSS rppd w=1u l=464u b=0
 XCV VCM VSS cap_cmim w=52u l=52u
 
 * settle timer
-* RAMP follows VDD up through XCS during the supply ramp, then the sink discharges it. The delay
-* therefore counts from the end of the ramp. XCS holds RAMP up only while VDD rises faster than
-* 52 nA/2.1 pF, 25 mV/us, so the pulse collapses on slower ramps (an open item).
-* 2.1 pF: 25 us from VDD to the trip point at 52 nA, less the charge taken during the ramp, so
-* SETTLE falls 21 to 23 us after the ramp
-XCS RAMP VDD cap_cmim w=37.4u l=37.4u
+* RAMP follows VDD up through XCS while the supply ramp is fast, and XMPU holds it at VDD while the
+* slope detector below sees VDD rise, down to well under the 1.08 mV/us of a 1 ms ramp; then the
+* sink discharges it, so the delay counts from the end of the ramp for every ramp from 10 us to 1 ms.
+* The detector works from a supply of 0.5 V (fast_hot) to 0.9 V (slow_cold); below that, on ramps
+* slower than about 50 us, SETTLE may drop out until the supply reaches it, and then holds to the end.
+* 1.66 pF: about 21 us from VDD to the trip point at 52 nA, after the detector's release of 1 to 6 us
+XCS RAMP VDD cap_cmim w=33.3u l=33.3u
 * one finger of XMP0: 1.25 uA
 XMP4 TD PGATE VDD VDD sg13_lv_pmos w=8u l=2u ng=1 ad=2.32p as=2.32p pd=16.6u ps=16.6u
 * The diode and the sink are both stacks of five 2 um long devices in 1 um fingers, 25 fingers
@@ -52,6 +53,73 @@ XMS2 S1 TD S2 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58
 XMS3 S2 TD S3 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMS4 S3 TD S4 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMS5 S4 TD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* slope detector bias
+* a second 1/25 copy of the diode stack, 50 nA, the same stack as the sink
+XMQ1 PS TD Q1 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMQ2 Q1 TD Q2 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMQ3 Q2 TD Q3 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMQ4 Q3 TD Q4 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMQ5 Q4 TD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* 32 fingers of 1 um at 1.6 to 1.8 nA each; only pMOS copy the nA currents, since an lv nMOS at a
+* few nA sits near Vgs = 0 at ff and 85 C and its copies run up to half as much again with their
+* drains
+XMPS PS PS VDD VDD sg13_lv_pmos w=32u l=2u ng=32 ad=9.28p as=9.28p pd=82.6u ps=82.6u
+* one finger: the detector's standing current IP into X
+XMPB X PS VDD VDD sg13_lv_pmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* eight fingers: 8 IP into the five fingers of the reference diode, 1.6 IP each, the threshold,
+* which with XMC4's offset sits about halfway, in log, between IP and a 1 ms ramp
+XMPR DR PS VDD VDD sg13_lv_pmos w=8u l=2u ng=8 ad=2.32p as=2.32p pd=20.6u ps=20.6u
+* Fingers of W/L 1/4 on PGATE, 90 to 110 nA each over the corners; none needs an exact value.
+* four for the regulation amplifier: its speed sets how fast X recovers after the ramp
+XMPA A PGATE VDD VDD sg13_lv_pmos w=4u l=4u ng=4 ad=1.16p as=1.16p pd=10.3u ps=10.3u
+* one for the comparator's tail
+XMPT CT PGATE VDD VDD sg13_lv_pmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* one for SLOW's pull-up, SLOW high at DC
+XMPI SLOW PGATE VDD VDD sg13_lv_pmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* slope detector
+* XCD's current CD dVDD/dt enters X, which XM1 and XMA hold at a fixed voltage (a regulated common
+* gate), so X moves little and recovers within 1 to 6 us of the end of the ramp. XM1 passes IP plus
+* the slope current into the diode XMED; the comparator sets SLOW low while that is above the 1.6 IP
+* a finger of the matched diode XMER. Every node carries a current at DC: XMED carries IP, D sits
+* below DR by n kT/q ln(1.6), 12 to 18 mV, plus XMC4's 5 to 7 mV of offset, and SLOW is high. A 1 ms
+* ramp adds 3.9 to 4.8 nA, 2.3 to 2.8 IP, and puts D 19 to 27 mV above DR, less that offset.
+* 4 pF: a 1 ms ramp's slope current well over IP, which sits well above the nodes' leakage
+XCD X VDD cap_cmim w=52u l=52u
+* common gate, body on its source: W/L of 4 in weak inversion, the widest that still draws under
+* IP at Vsg = 0 at fast_hot
+XM1 D A X X sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* regulation amplifier: W/L of 1/32 at 400 nA, a high Vgs that leaves 0.2 V or more on its drain;
+* its source on the diode XMAS sets X at two Vgs, 0.56 to 0.82 V. A can fall about 0.15 V before
+* XMA leaves saturation, room for XM1's Vsg on the slow ramps; on fast ones X rises by tens of mV,
+* XMA's gain drops (which keeps the loop stable at the larger XM1 current) and XCS holds RAMP.
+XMA A X AS VSS sg13_lv_nmos w=1u l=32u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* level shift, W/L of 4: a low Vgs keeps X low, so that the detector works from VDD = 0.9 V
+XMAS AS AS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* sensing and reference diodes, equal fingers, so D - DR is n kT/q ln((IP + slope)/1.6 IP) whatever
+* the corner does to an lv nMOS at nA; 4 um2 for matching, a small gate so D follows within a us
+XMED D D VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* five fingers of XMED at 8 IP, so DR stays put while the comparator swings
+XMER DR DR VSS VSS sg13_lv_nmos w=2.5u l=8u ng=5 ad=0.725p as=0.725p pd=7.9u ps=7.9u
+* comparator: pMOS pair for inputs near VSS, W/L of 2 in weak inversion; 2 um2, a small load on D
+XMC1 CM D CT CT sg13_lv_pmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMC2 O DR CT CT sg13_lv_pmos w=2u l=1u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* mirror load, W/L of 1/8 at 50 nA, dense enough that the copy barely moves with O
+XMC3 CM CM VSS VSS sg13_lv_nmos w=1u l=8u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* 20% wider, 5 to 7 mV of offset towards SLOW high: with D and DR both near VSS, as under the
+* operating point's gmin steps, O goes low rather than anywhere
+XMC4 O CM VSS VSS sg13_lv_nmos w=1.2u l=8u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
+* O rises only to CT, 0.25 to 0.65 V: a short nMOS, which beats XMPI's 100 nA at fast_hot with O at
+* 0.22 V and leaks 18 nA with O at 0.05 V there
+XMI SLOW O VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+* SLOW low while VDD rises: holds RAMP at VDD against the 52 nA sink with a wide margin
+XMPU RAMP SLOW RG VDD sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* passes only while XMA holds A down, that is while X is regulated: when the detector's nA nodes
+* collapse, as under the operating point's gmin steps, it keeps XMPU from setting SETTLE (without it
+* the stage's operating point failed in startup at fast_cold and slow_cold); 1 um long, fully on with
+* A 0.5 V below VDD
+XMPG RG A VDD VDD sg13_lv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * settle pulse driver
 * No positive feedback: a snap-action pull-down on RAMP stalled ngspice's transient at the trip.

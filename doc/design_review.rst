@@ -158,20 +158,20 @@ not built yet says so, and that part stands in ``signoff/pending``.
    * - The kit's gate current has no local mismatch, so the offset row cannot see a leakage
        difference at X (about 0.4 nA a side at fast_hot).
      - serious
-     - ``offset`` prints each side's leakage into X and their difference, from each chain's drop and
-       its resistance measured in the same run; the design notes' offset budget adds a stated 10%
+     - ``leakage`` prints each side's leakage into X and their difference, from each chain's drop
+       and its resistance measured in the same run; the design notes' offset budget adds a stated 10%
        leakage difference times Rc to the simulated worst case.
-     - ``offset`` at every corner (``leak_p_na``, ``leak_n_na``, ``leak_diff_na``, ``rc_low_mohm``).
+     - ``leakage`` at every corner (``leak_p_na``, ``leak_n_na``, ``leak_diff_na``, ``rc_low_mohm``).
    * - The settle pulse collapsed on slow supply ramps (0.86 V peak for 100 us, 0.51 V for 300 us),
        because RAMP followed VDD only above 25 mV/us.
      - serious
-     - Not fixed. A slow-ramp detector (2 pF charged through a pMOS diode, its current copied 48
-       times into RAMP) held the pulse for ramps from 10 us to 1 ms in a bench of the bias cell
-       alone, but its diode carries no current at DC, and in the stage the operating point landed
-       with it on at fast_cold and slow_cold (SETTLE high, corner 52 to 61 kHz) or did not converge.
-       It was taken out; the project row stands in ``signoff/pending`` with its figure.
+     - A slope detector with a standing current in every node (4 pF into a regulated common gate,
+       compared with a matched diode) holds RAMP at VDD while the supply rises, down to well under
+       the 1.2 mV/us of a 1 ms ramp; the pulse ends 21.8 to 27.0 us after ramps of 10 us to 1 ms in
+       a bench of the bias cell alone. Below 0.5 to 0.9 V of supply the detector is off (design
+       notes).
      - ``startup`` adds a 1 ms ramp at GAIN 5 in the low range (project row ``startup_slow_ramp``)
-       and watches 250 us past each ramp's end.
+       and watches 250 us past each ramp's end, at every corner.
    * - ``ota_loop``'s runs printed "Pivot for step ... not found" at typical.
      - minor
      - The bench's DC test copy of the gain network left its unused taps on off switches only; each
@@ -182,6 +182,20 @@ not built yet says so, and that part stands in ``signoff/pending``.
    * - Crossings of the specification's ranges (ss with bcs passives, ff with wcs passives, ff at
        1.08 V and 85 C, ss at 1.32 V and -40 C) were not run.
      - serious
-     - ``make crossings`` runs each block's shortest bench there; the results are in the crossings
-       record.
-     - ``make crossings`` (outside CI).
+     - ``make crossings`` runs each block's shortest bench there. Its first run found the gain step
+       at -2.04 dB at ff, 1.32 V, -40 C with wcs passives (GAIN 1, high range): the operating point
+       had fallen back to ngspice's transient op and returned with the settle pulse on. Every stage
+       bench now starts its operating point from the working state (the benches' notes), which
+       reads +0.040 dB there. The crossing is not kept as a row of its own, since a corner in the
+       project's configuration would run every stage bench there; at the locked corners the same
+       failure shows in the gain and high-pass rows, as it did at the crossing.
+     - ``make crossings`` (outside CI), recorded in the crossings record; ``gain`` and ``hpf`` at
+       every corner.
+   * - The drawn OTA and A2, simulated extracted in the stage, left the operating point to ngspice's
+       transient-op fallback at fast_cold (corner 61 kHz in two of twelve ``hpf`` cases).
+     - serious
+     - A 1 TOhm shunt from every node to ground (``rshunt`` in the stage's configuration) lets source
+       stepping converge; its effect on the figures is stated in the benches' notes. Other attempts
+       are in the design notes.
+     - Every locked row of ``signoff/amidcoc.toml`` at every corner, with the OTA, A2 and C0
+       extracted.

@@ -9,7 +9,7 @@ set runs {
     amidcoc_ota      {ota_block} 0
     amidcoc_dcoc_amp {a2_gain} 0
     amidcoc_c0       {c0_cap} 0
-    amidcoc          {gain hpf bandwidth ota_loop dcoc_amp_loop dcoc_loop replica_loop noise supply steps main startup} 0
+    amidcoc          {gain hpf bandwidth ota_loop dcoc_amp_loop dcoc_loop replica_loop noise supply steps main startup leakage} 0
     amidcoc          {offset} 10
 }
 file mkdir build/crossings

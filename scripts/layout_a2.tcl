@@ -18,6 +18,8 @@
 # NWell with an nSD tie ring to VDD.  Magic writes rppd without EXTBlock (111/0); the cell's
 # MASKHINTS_EXTBLOCK property adds it (the poly of each resistor grown by 0.18 um).
 
+source [file join [file dirname [info script]] layout_procs.tcl]
+
 # ---- device table: name, kind, total w (um), l (um), fingers (as in the schematic) ----
 set a2_table {
     XMB   nmos 20 2   2
@@ -65,278 +67,53 @@ set a2_passives {
     XRG  rppd 1     4     1
 }
 
-# ---------------------------------------------------------------- small procs
-proc a2_g {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
-
-proc a2_box {x1 y1 x2 y2} {
-    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
-    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
-    box values [a2_g $x1]um [a2_g $y1]um [a2_g $x2]um [a2_g $y2]um
-}
-proc a2_paint {layer x1 y1 x2 y2} { a2_box $x1 $y1 $x2 $y2; paint $layer }
-proc a2_hw {layer y x1 x2 {w 0.3}} { a2_paint $layer $x1 [expr {$y - $w/2.}] $x2 [expr {$y + $w/2.}] }
-proc a2_vw {layer x y1 y2 {w 0.3}} { a2_paint $layer [expr {$x - $w/2.}] $y1 [expr {$x + $w/2.}] $y2 }
-proc a2_sq {layer x y s} { a2_paint $layer [expr {$x - $s/2.}] [expr {$y - $s/2.}] [expr {$x + $s/2.}] [expr {$y + $s/2.}] }
-
-# via n joins metal n to metal n+1 (n = 1..4); pads of 0.4 um keep the minimum metal areas
-proc a2_via {n x y} {
-    set m1 [expr {$n == 1 ? 0.3 : 0.4}]
-    a2_paint m$n [expr {$x - $m1/2.}] [expr {$y - 0.2}] [expr {$x + $m1/2.}] [expr {$y + 0.2}]
-    a2_sq m[expr {$n + 1}] $x $y 0.4
-    a2_sq via$n $x $y 0.2
-}
-proc a2_stack {n1 n2 x y} { for {set n $n1} {$n < $n2} {incr n} { a2_via $n $x $y } }
-# TopVia1 between Metal5 and TopMetal1
-proc a2_via5 {x y} { a2_sq m5 $x $y 0.7; a2_sq m6 $x $y 1.7; a2_sq via5 $x $y 0.62 }
-
-proc a2_mkdev {type params} {
-    set p [magic::gencell_defaults $type sg13g2 $params]
-    set p [sg13g2::${type}_check $p]
-    set g ${type}_[magic::get_gencell_hash $p]
-    if {[cellname list exists $g] == 0 || [cellname list exists $g] == ""} {
-        cellname create $g
-        load $g
-        sg13g2::${type}_draw $p
-        property library sg13g2
-        property gencell $type
-        property parameters $p
-    }
-    return $g
-}
-
-# MOS instance: centre x, top gate bar at ytop; nets: one per diffusion strip, left to right.
-proc a2_mos {inst dev nf x ytop gnet nets} {
-    global a2_size a2_dev a2_top
-    lassign $a2_size($dev) kind w l tnf
-    set wf [expr {double($w) / $tnf}]
-    set type [expr {$kind eq "nmos" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
-    set c [a2_mkdev $type [list w $wf l $l nf $nf guard 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0]]
-    load $a2_top
-    set oy [expr {$ytop - $wf/2. - 0.22}]
-    box values 0 0 0 0
-    getcell $c child 0 0 parent [a2_g $x]um [a2_g $oy]um
-    identify $inst
-    set p [expr {$l + 0.38}]
-    set sx {}
-    for {set k 0} {$k <= $nf} {incr k} { lappend sx [expr {$x + ($k - $nf/2.) * $p}] }
-    if {[llength $nets] != $nf + 1} { error "a2: $inst needs [expr {$nf + 1}] strip nets" }
-    set a2_dev($inst) [list x $x ytop $ytop wf $wf nf $nf p $p sx $sx nets $nets gnet $gnet \
-        sy1 [expr {$ytop - $wf - 0.15}] sy2 [expr {$ytop - 0.29}] hw [expr {$nf * $p / 2. + 0.15}]]
-}
-
-# A row: devices packed left to right, centred on the axis, with gap um between diffusions.
-# spec: {inst dev nf gnet nets} ...
-proc a2_row {row ytop gap spec} {
-    global a2_size a2_rows
-    set tot [expr {-$gap}]
-    foreach d $spec {
-        lassign $d inst dev nf
-        lassign $a2_size($dev) kind w l
-        set tot [expr {$tot + $nf * ($l + 0.38) + 0.3 + $gap}]
-    }
-    set x [expr {-$tot / 2.}]
-    set insts {}
-    foreach d $spec {
-        lassign $d inst dev nf gnet nets
-        lassign $a2_size($dev) kind w l
-        set hw [expr {$nf * ($l + 0.38) / 2. + 0.15}]
-        a2_mos $inst $dev $nf [expr {$x + $hw}] $ytop $gnet $nets
-        lappend insts $inst
-        set x [expr {$x + 2 * $hw + $gap}]
-    }
-    set a2_rows($row) [list ytop $ytop insts $insts]
-}
-
-# Metal2 track segments: a2_seg(y,net) gathers the x of every tap; drawn at the end.
-proc a2_tap {net x y} {
-    global a2_seg
-    lappend a2_seg([a2_g $y],$net) $x
-}
-
+# ---------------------------------------------------------------- this cell's own procs
+# (the drawing procs both cells use are in layout_procs.tcl)
 # Connect the devices of a row: strips to their tracks (tracks: net -> y offset from ytop),
 # gates to gate tracks (gtracks) or to one Metal1 gate line (gline = net).
 proc a2_wire_row {row tracks gtracks {gline ""}} {
-    global a2_rows a2_dev a2_lines
-    set ytop [dict get $a2_rows($row) ytop]
-    foreach inst [dict get $a2_rows($row) insts] {
-        set d $a2_dev($inst)
-        set gnet [dict get $d gnet]
-        set x [dict get $d x]
-        set sy1 [dict get $d sy1]
-        set sy2 [dict get $d sy2]
-        set hw [dict get $d hw]
-        set nets [dict get $d nets]
+    global lay_rows lay_dev
+    set ytop [dict get $lay_rows($row) ytop]
+    foreach inst [dict get $lay_rows($row) insts] {
+        set d $lay_dev($inst)
+        dict with d {}    ;# the device's x nf sx nets gnet sy1 sy2 hw (see lay_mos)
         set dummy [expr {[lsort -unique [concat $nets $gnet]] eq "VSS" && $gline eq ""}]
         if {$dummy} {
             # dummy finger: strips and gate tied together and up to the tie strip above
-            a2_paint m1 [expr {$x - $hw + 0.02}] $sy2 [expr {$x + $hw - 0.02}] [expr {$ytop + 0.08}]
-            a2_vw m1 $x $ytop [dict get $a2_rows($row) tiey] 0.4
+            lay_paint m1 [expr {$x - $hw + 0.02}] $sy2 [expr {$x + $hw - 0.02}] [expr {$ytop + 0.08}]
+            lay_vw m1 $x $ytop [dict get $lay_rows($row) tiey] 0.4
             continue
         }
         foreach sx [dict get $d sx] net $nets {
             if {$net eq $gnet} {
                 # diode: strip joined to the gate bar above it
-                a2_vw m1 $sx [expr {$sy2 - 0.3}] [expr {$ytop + 0.08}] 0.26
+                lay_vw m1 $sx [expr {$sy2 - 0.3}] [expr {$ytop + 0.08}] 0.26
                 continue
             }
-            if {![dict exists $tracks $net]} { error "a2: no track for $net in row $row ($inst)" }
-            set y [expr {$ytop + [dict get $tracks $net]}]
-            if {$y < $sy1 + 0.15 || $y > $sy2 - 0.15} { error "a2: track $net misses $inst" }
-            a2_via 1 $sx $y
-            a2_tap $net $sx $y
+            lay_strip $row $inst $tracks $net $sx
         }
         if {$gline ne ""} {
             if {$gnet ne $gline} { error "a2: $inst gate is not on the line $gline" }
         } else {
             set y [expr {$ytop + [dict get $gtracks $gnet]}]
-            a2_vw m1 $x [expr {$ytop - 0.08}] [expr {$y + 0.2}] 0.3
-            a2_via 1 $x $y
-            a2_tap $gnet $x $y
+            lay_vw m1 $x [expr {$ytop - 0.08}] [expr {$y + 0.2}] 0.3
+            lay_via 1 $x $y
+            lay_tap $gnet $x $y
         }
     }
-    if {$gline ne ""} {
-        # one Metal1 line over all the gate bars of the row
-        set i0 [lindex [dict get $a2_rows($row) insts] 0]
-        set i1 [lindex [dict get $a2_rows($row) insts] end]
-        set xa [expr {[dict get $a2_dev($i0) x] - [dict get $a2_dev($i0) hw] + 0.15}]
-        set xb [expr {[dict get $a2_dev($i1) x] + [dict get $a2_dev($i1) hw] - 0.15}]
-        a2_paint m1 $xa [expr {$ytop - 0.08}] $xb [expr {$ytop + 0.28}]
-        set a2_lines($gline) [list [expr {$ytop + 0.1}] $xa $xb]
-    }
-}
-
-# Metal3 drop of a net at x: joins every track of the net that it crosses (all of them,
-# and every extra y given, which the caller connects itself).
-proc a2_drop {net x {extra {}}} {
-    global a2_seg a2_lines a2_m3
-    set ys $extra
-    foreach key [array names a2_seg *,$net] {
-        set y [lindex [split $key ,] 0]
-        lappend ys $y
-        a2_via 2 $x $y
-        lappend a2_seg($key) $x
-    }
-    if {[info exists a2_lines($net)]} {
-        lassign $a2_lines($net) y xa xb
-        if {$x < $xa || $x > $xb} { error "a2: drop $net off its gate line" }
-        a2_stack 1 3 $x $y
-        lappend ys $y
-    }
-    set ys [lsort -real $ys]
-    a2_vw m3 $x [expr {[lindex $ys 0] - 0.2}] [expr {[lindex $ys end] + 0.2}]
-    lappend a2_m3 [list $net $x [lindex $ys 0] [lindex $ys end]]
-}
-
-# draw the Metal2 tracks, and refuse two nets that touch on one track or one drop column
-proc a2_tracks {} {
-    global a2_seg a2_m3
-    set byy {}
-    foreach key [array names a2_seg] {
-        lassign [split $key ,] y net
-        set xs [lsort -real $a2_seg($key)]
-        set x1 [expr {[lindex $xs 0] - 0.3}]
-        set x2 [expr {[lindex $xs end] + 0.3}]
-        a2_hw m2 $y $x1 $x2
-        dict lappend byy $y [list $x1 $x2 $net]
-    }
-    dict for {y segs} $byy {
-        set segs [lsort -real -index 0 $segs]
-        for {set i 1} {$i < [llength $segs]} {incr i} {
-            lassign [lindex $segs [expr {$i - 1}]] a1 a2 an
-            lassign [lindex $segs $i] b1 b2 bn
-            if {$b1 < $a2 + 0.25} { error "a2: tracks $an and $bn meet at y $y" }
-        }
-    }
-    foreach a $a2_m3 {
-        foreach b $a2_m3 {
-            lassign $a an ax ay1 ay2
-            lassign $b bn bx by1 by2
-            if {$an ne $bn && abs($ax - $bx) < 0.6 && $ay1 < $by2 + 0.6 && $by1 < $ay2 + 0.6} {
-                error "a2: drops $an and $bn meet at x $ax"
-            }
-        }
-    }
-}
-
-# Tie ring: diffusion type dt with contact ct, outer box, and extra horizontal strips (bottoms).
-proc a2_ring {dt ct x1 y1 x2 y2 strips} {
-    set t 0.6
-    set rects [list [list $x1 $y1 [expr {$x1 + $t}] $y2] [list [expr {$x2 - $t}] $y1 $x2 $y2] \
-                    [list $x1 $y1 $x2 [expr {$y1 + $t}]] [list $x1 [expr {$y2 - $t}] $x2 $y2]]
-    foreach s $strips { lappend rects [list $x1 $s $x2 [expr {$s + $t}]] }
-    foreach r $rects {
-        lassign $r a b c d
-        a2_paint $dt $a $b $c $d
-        a2_paint m1 [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
-    }
-    foreach r $rects {
-        lassign $r a b c d
-        a2_paint $ct [expr {$a + 0.2}] [expr {$b + 0.2}] [expr {$c - 0.2}] [expr {$d - 0.2}]
-    }
-}
-
-# rppd segment: centre, rotated (1: lying along x). Returns the two head centres.
-proc a2_rppd {inst w l x y rot} {
-    global a2_top a2_hints
-    set c [a2_mkdev rppd [list w $w l $l bar 0 guard 0 vias 0]]
-    load $a2_top
-    box values 0 0 0 0
-    if {$rot} {
-        getcell $c 90 child 0 0 parent [a2_g $x]um [a2_g $y]um
-    } else {
-        getcell $c child 0 0 parent [a2_g $x]um [a2_g $y]um
-    }
-    identify $inst
-    set h [expr {$l / 2. + 0.24}]
-    # EXTBlock: the poly (heads included, as the generator rounds them) grown by 0.18 um,
-    # rounded outwards to the grid
-    set ex [expr {ceil(($w / 2. + 0.18) / 0.005 - 1e-6) * 0.005}]
-    set ey [expr {ceil(($l / 2. + 0.43) / 0.005 - 1e-6) * 0.005 + 0.18}]
-    if {$rot} {
-        lappend a2_hints [a2_g [expr {$x - $ey}]] [a2_g [expr {$y - $ex}]] [a2_g [expr {$x + $ey}]] [a2_g [expr {$y + $ex}]]
-        return [list [list [expr {$x - $h}] $y] [list [expr {$x + $h}] $y]]
-    }
-    lappend a2_hints [a2_g [expr {$x - $ex}]] [a2_g [expr {$y - $ey}]] [a2_g [expr {$x + $ex}]] [a2_g [expr {$y + $ey}]]
-    return [list [list $x [expr {$y + $h}]] [list $x [expr {$y - $h}]]]
-}
-
-proc a2_cap {inst w nx ny x y} {
-    global a2_top
-    set c [a2_mkdev cap_cmim [list w $w l $w nx $nx ny $ny]]
-    load $a2_top
-    box values 0 0 0 0
-    getcell $c child 0 0 parent [a2_g $x]um [a2_g $y]um
-    identify $inst
-}
-
-proc a2_label {name layer x y {port 0}} {
-    a2_box $x $y $x $y
-    label $name c $layer
-    if {$port > 0} { port make $port }
+    if {$gline ne ""} { lay_gate_line $row $gline }
 }
 
 # ---------------------------------------------------------------- the cell
 proc a2_build {} {
-    global a2_table a2_passives a2_size a2_top a2_dev a2_rows a2_seg a2_lines a2_m3 a2_hints
-    set a2_top amidcoc_dcoc_amp
-    catch {unset a2_size}; catch {unset a2_dev}; catch {unset a2_rows}
-    catch {unset a2_seg}; catch {unset a2_lines}
-    set a2_m3 {}
-    set a2_hints {}
-    foreach {n k w l nf} $a2_table { set a2_size($n) [list $k $w $l $nf] }
-    set saveunits [units]
-    units microns
-    if {[cellname list exists $a2_top] != 0 && [cellname list exists $a2_top] != ""} {
-        error "a2: cell $a2_top exists already in this session"
-    }
-    cellname create $a2_top
-    load $a2_top
+    global a2_table a2_passives lay_hints
+    set saveunits [lay_begin amidcoc_dcoc_amp $a2_table]
 
     # ---- rows (y of the top gate bar) and tie strips
     set yN1 12.8; set yN2 25.5; set yN3 40.3; set yP1 56.7; set yP2 67.4
     set XR 40.0
 
-    a2_row N1 $yN1 1.0 {
+    lay_row N1 $yN1 1.0 {} {
         {XM9  XM9  4 IBN {VOP VSS VOP VSS VOP}}
         {XMC0 XMC0 1 IBN {CMTAIL VSS}}
         {XMB2 XMB2 1 IBN {VSS PBIAS}}
@@ -347,8 +124,9 @@ proc a2_build {} {
         {XM10 XM10 4 IBN {VOM VSS VOM VSS VOM}}
     }
     # input pair row: XM1 = A (VIP, PAIRP), XM2 = B (VIM, PAIRN), ABBAABBA between dummies,
-    # the tail takeovers split in halves at both ends (common centroid, mirror symmetric)
-    a2_row N2 $yN2 0.6 {
+    # the tail takeovers split in halves at both ends (common centroid, mirror symmetric); the
+    # dummies tie up to the tie strip at y = 28.6
+    lay_row N2 $yN2 0.6 28.6 {
         {XM11_0 XM11 4 IBN {PAIRP TAIL PAIRP TAIL PAIRP}}
         {XM12_0 XM12 4 IBN {PAIRN TAIL PAIRN TAIL PAIRN}}
         {XDUM_0 XDUM 1 VSS {VSS VSS}}
@@ -364,22 +142,21 @@ proc a2_build {} {
         {XM12_1 XM12 4 IBN {PAIRN TAIL PAIRN TAIL PAIRN}}
         {XM11_1 XM11 4 IBN {PAIRP TAIL PAIRP TAIL PAIRP}}
     }
-    dict set a2_rows(N2) tiey 28.6
-    a2_row N3 $yN3 1.0 {
+    lay_row N3 $yN3 1.0 {} {
         {XM1C XM1C 4 CASCN {FIRSTP PAIRP FIRSTP PAIRP FIRSTP}}
         {XMC1 XMC1 1 SENSEG {CMCTRL CMTAIL}}
         {XMD  XMD  1 CASCN {CASCN TAIL}}
         {XMC2 XMC2 1 VCM {CMTAIL CMREF}}
         {XM2C XM2C 4 CASCN {FIRSTN PAIRN FIRSTN PAIRN FIRSTN}}
     }
-    a2_row P1 $yP1 1.0 {
+    lay_row P1 $yP1 1.0 {} {
         {XM3C  XM3C  4 CASCP {FIRSTP LOADP FIRSTP LOADP FIRSTP}}
         {XMC3C XMC3C 2 CASCP {CMCTRL CMCTRLC CMCTRL}}
         {XMPC  XMPC  1 CASCP {CASCP VDD}}
         {XMC4C XMC4C 2 CASCP {CMREF CMREFC CMREF}}
         {XM4C  XM4C  4 CASCP {FIRSTN LOADN FIRSTN LOADN FIRSTN}}
     }
-    a2_row P2 $yP2 1.0 {
+    lay_row P2 $yP2 1.0 {} {
         {XM7  XM7  4 FIRSTP {VOP VDD VOP VDD VOP}}
         {XM3  XM3  4 CMCTRL {LOADP VDD LOADP VDD LOADP}}
         {XMC3 XMC3 2 CMCTRL {CMCTRLC VDD CMCTRLC}}
@@ -400,20 +177,20 @@ proc a2_build {} {
         {CMCTRL 0.6 FIRSTP 1.4 PBIAS 1.4 FIRSTN 1.4 CMREF 2.2}
 
     # ties: pSD ring round the nMOS rows, NWell with an nSD ring round the pMOS rows
-    a2_ring psd psc -$XR 0 $XR 43.9 {13.7 28.5}
-    a2_paint nwell [expr {-$XR - 0.5}] 44.6 [expr {$XR + 0.5}] 71.3
-    a2_ring nsd nsc [expr {-$XR + 0.2}] 44.9 [expr {$XR - 0.2}] 71.0 {57.6}
+    lay_ring psd psc -$XR 0 $XR 43.9 {13.7 28.5}
+    lay_paint nwell [expr {-$XR - 0.5}] 44.6 [expr {$XR + 0.5}] 71.3
+    lay_ring nsd nsc [expr {-$XR + 0.2}] 44.9 [expr {$XR - 0.2}] 71.0 {57.6}
     # supplies to the rings: the source tracks run out to the ring sides
     foreach x [list [expr {-$XR + 0.3}] [expr {$XR - 0.3}]] {
-        a2_via 1 $x [expr {$yN1 - 2.5}]
-        a2_tap VSS $x [expr {$yN1 - 2.5}]
+        lay_via 1 $x [expr {$yN1 - 2.5}]
+        lay_tap VSS $x [expr {$yN1 - 2.5}]
     }
     foreach x [list [expr {-$XR + 0.5}] [expr {$XR - 0.5}]] {
-        a2_via 1 $x [expr {$yP2 - 2.5}]
-        a2_tap VDD $x [expr {$yP2 - 2.5}]
+        lay_via 1 $x [expr {$yP2 - 2.5}]
+        lay_tap VDD $x [expr {$yP2 - 2.5}]
     }
-    a2_via 1 [expr {$XR - 0.5}] [expr {$yP1 - 1.6}]
-    a2_tap VDD [expr {$XR - 0.5}] [expr {$yP1 - 1.6}]
+    lay_via 1 [expr {$XR - 0.5}] [expr {$yP1 - 1.6}]
+    lay_tap VDD [expr {$XR - 0.5}] [expr {$yP1 - 1.6}]
 
     # ---- passives (sizes from a2_passives; the offsets below follow the generators' drawings)
     foreach {n k w l u} $a2_passives { set a2_pas($n) [list $k $w $l $u] }
@@ -421,41 +198,12 @@ proc a2_build {} {
     lassign $a2_pas(XCC1) k cw cl cu
     if {$cu ne "2x2" || $cw != $cl} { error "a2: the Miller capacitor is drawn as 2 x 2 square units" }
     lassign $a2_pas(XRZ1) k zw zl
-    set hx [expr {$cw + 1.5}]
-    set hy [expr {$cw + 1.8}]
+    # FIRST node at the inner head of XRZ, on the drop of FIRSTP/FIRSTN (x = -+14); the zero node
+    # at the outer head, up to the top plate bar; the bottom plates to the output drop (x = -+26)
     set yz 73.5
-    set yc [expr {$yz + 1.2 + 0.6 + $hy}]
-    set hz [expr {$zl / 2. + 0.24}]
-    foreach s {-1 1} rz {XRZ1 XRZ2} cc {XCC1 XCC2} f {FIRSTP FIRSTN} z {ZEROP ZERON} {
-        # FIRST node at the inner head, on the drop of FIRSTP/FIRSTN
-        a2_rppd $rz $zw $zl [expr {$s * (14.0 + $hz)}] $yz 1
-        a2_stack 1 3 [expr {$s * 14.0}] $yz
-        set xc [expr {$s * ($hx + 0.63)}]
-        a2_cap $cc $cw 2 2 $xc $yc
-        # the two columns of units: bottom plates joined in the gap, top plates by a bar below
-        # (the generator's tabs, 1.64 um wide at each column's centre, are lengthened so that the
-        # bar keeps 1.64 um from the unit plates)
-        a2_paint m5 [expr {$xc - 0.3}] [expr {$yc - $hy}] [expr {$xc + 0.3}] [expr {$yc + $hy}]
-        foreach t [list [expr {-$cw / 2. - 0.9}] [expr {$cw / 2. + 0.9}]] {
-            a2_paint m6 [expr {$xc + $t - 0.82}] [expr {$yc - $hy - 0.6}] [expr {$xc + $t + 0.82}] [expr {$yc - $hy}]
-        }
-        set tb [expr {$cw + 0.7}]
-        a2_paint m6 [expr {$xc - $tb}] [expr {$yc - $hy - 3.0}] [expr {$xc + $tb}] [expr {$yc - $hy - 0.6}]
-        # zero node: outer head of XRZ straight up to the top plate bar
-        set xo [expr {$s * (14.0 + 2 * $hz)}]
-        if {abs($xo - $xc) > $tb - 0.9} { error "a2: XRZ's outer head misses the top plate bar" }
-        a2_stack 1 5 $xo $yz
-        a2_via5 $xo $yz
-        # bottom plate tab for the output, above the gap between the columns (Magic joins its own
-        # Metal5 there; a tab overlapping the generated plate is not joined), Metal4 to the drop
-        set xv [expr {$s * 26.0}]
-        set yv [expr {$yc + $hy + 1.06}]
-        a2_paint m5 [expr {$xc - 0.5}] [expr {$yc + $hy}] [expr {$xc + 0.5}] [expr {$yc + $hy + 1.6}]
-        a2_via 4 $xc $yv
-        a2_hw m4 $yv $xc $xv 0.4
-        a2_via 3 $xv $yv
+    foreach s {-1 1} rz {XRZ1 XRZ2} cc {XCC1 XCC2} {
+        set ytab [lay_miller $rz $cc $s $zw $zl $cw $yz 14.0 [expr {$s * 26.0}]]
     }
-    set ytab [expr {$yc + $hy + 1.06}]
 
     # sense resistors: straight segments in series, VOP at the outer end of the top segment,
     # SENSE at the inner end of the bottom one (an odd count puts the two ends on opposite sides)
@@ -465,7 +213,7 @@ proc a2_build {} {
     foreach s {-1 1} rs {XRS1 XRS2} {
         for {set k 0} {$k < $ns} {incr k} {
             set y [expr {-2.0 - 2.0 * $k}]
-            set heads [a2_rppd ${rs}_$k $sw $sl [expr {$s * (2.425 + $hs)}] $y 1]
+            set heads [lay_rppd ${rs}_$k $sw $sl [expr {$s * (2.425 + $hs)}] $y 1]
             # heads sorted outer, inner
             set hl [lsort -real -index 0 $heads]
             if {$s > 0} { set hl [lreverse $hl] }
@@ -473,7 +221,7 @@ proc a2_build {} {
             if {$k > 0} {
                 set h [expr {$k % 2 ? $inner : $outer}]
                 lassign $h hx0 hy0
-                a2_vw m1 $hx0 [expr {$hy0 - 0.23}] [expr {$hy0 + 2.23}] 0.29
+                lay_vw m1 $hx0 [expr {$hy0 - 0.23}] [expr {$hy0 + 2.23}] 0.29
             }
             if {$k == 0} { set vo $outer }
             if {$k == $ns - 1} { set se $inner }
@@ -483,18 +231,18 @@ proc a2_build {} {
     }
     set ysb [expr {-2.0 - 2.0 * ($ns - 1)}]
     # SENSE strap between the inner ends, down to XRG
-    a2_hw m1 $ysb [lindex $a2_sense(-1) 0] [lindex $a2_sense(1) 0] 0.46
+    lay_hw m1 $ysb [lindex $a2_sense(-1) 0] [lindex $a2_sense(1) 0] 0.46
     lassign $a2_pas(XRG) k gw gl
-    set rg [a2_rppd XRG $gw $gl 0 [expr {$ysb - $gl / 2. - 1.5}] 0]
+    set rg [lay_rppd XRG $gw $gl 0 [expr {$ysb - $gl / 2. - 1.5}] 0]
     lassign [lindex $rg 0] gx gyt
     lassign [lindex $rg 1] gx gyb
-    a2_vw m1 0 $ysb $gyt 0.4
+    lay_vw m1 0 $ysb $gyt 0.4
     # SENSEG from the lower head of XRG up to XMC1's gate track
-    set xsg [dict get $a2_dev(XMC1) x]
-    a2_via 1 0 $gyb
-    a2_hw m2 $gyb [expr {$xsg - 0.3}] 0.2 0.4
-    a2_via 2 $xsg $gyb
-    a2_drop SENSEG $xsg [list $gyb]
+    set xsg [lay_x XMC1]
+    lay_via 1 0 $gyb
+    lay_hw m2 $gyb [expr {$xsg - 0.3}] 0.2 0.4
+    lay_via 2 $xsg $gyb
+    lay_drop SENSEG $xsg [list $gyb]
 
     # sense capacitors below: bottom plates (SENSE) joined through the axis, top plates (VOUT)
     # out to the side through TopVia1, then Metal4 to the output's drop
@@ -503,42 +251,42 @@ proc a2_build {} {
     set ycs [expr {$ysb - $pw / 2. - 6.0}]
     foreach s {-1 1} cs {XCS1 XCS2} {
         set xc [expr {$s * (2.4 + $hp)}]
-        a2_cap $cs $pw 1 1 $xc $ycs
+        lay_cap $cs $pw 1 1 $xc $ycs
         set xi [expr {$xc + $s * ($hp + 1.3)}]
-        a2_paint m6 [expr {$xc + $s * ($pw / 2. - 1.0)}] [expr {$ycs - 0.85}] $xi [expr {$ycs + 0.85}]
-        a2_via5 $xi $ycs
-        a2_via 4 $xi $ycs
-        a2_hw m4 $ycs $xi [expr {$s * 26.0}] 0.4
-        a2_via 3 [expr {$s * 26.0}] $ycs
+        lay_paint m6 [expr {$xc + $s * ($pw / 2. - 1.0)}] [expr {$ycs - 0.85}] $xi [expr {$ycs + 0.85}]
+        lay_via5 $xi $ycs
+        lay_via 4 $xi $ycs
+        lay_hw m4 $ycs $xi [expr {$s * 26.0}] 0.4
+        lay_via 3 [expr {$s * 26.0}] $ycs
     }
-    a2_hw m5 $ycs -2.6 2.6 0.6
-    a2_vw m5 0 $ycs $ysb 0.6
-    a2_stack 1 5 0 $ysb
+    lay_hw m5 $ycs -2.6 2.6 0.6
+    lay_vw m5 0 $ycs $ysb 0.6
+    lay_stack 1 5 0 $ysb
 
     # ---- drops
     foreach s {-1 1} vo {VOP VOM} f {FIRSTP FIRSTN} ld {LOADP LOADN} pr {PAIRP PAIRN} c {CMCTRLC CMREFC} {
         # output: XRS outer end by Metal2 at the top segment
         lassign $a2_vout($s) hx hy
-        a2_via 1 $hx $hy
-        a2_tap $vo $hx $hy
-        a2_drop $vo [expr {$s * 26.0}] [list $ycs $ytab]
-        a2_drop $f  [expr {$s * 14.0}] [list $yz]
-        a2_drop $ld [expr {$s * 11.0}]
-        a2_drop $pr [expr {$s * 9.7}]
-        a2_drop $c  [expr {$s * 7.9}]
+        lay_via 1 $hx $hy
+        lay_tap $vo $hx $hy
+        lay_drop $vo [expr {$s * 26.0}] [list $ycs $ytab]
+        lay_drop $f  [expr {$s * 14.0}] [list $yz]
+        lay_drop $ld [expr {$s * 11.0}]
+        lay_drop $pr [expr {$s * 9.7}]
+        lay_drop $c  [expr {$s * 7.9}]
     }
-    a2_drop CMTAIL [lindex [dict get $a2_dev(XMC0) sx] 0]
-    a2_drop PBIAS  [lindex [dict get $a2_dev(XMB2) sx] 1]
-    a2_drop CMCTRL [lindex [dict get $a2_dev(XMC1) sx] 0]
-    a2_drop CMREF  [lindex [dict get $a2_dev(XMC2) sx] 1]
-    a2_drop TAIL   [lindex [dict get $a2_dev(XM0) sx] 2]
-    a2_drop CASCN  [lindex [dict get $a2_dev(XMPD) sx] 0]
-    a2_drop IBN    3.0
-    a2_drop CASCP  [lindex [dict get $a2_dev(XMB3) sx] 0]
-    a2_tracks
+    lay_drop CMTAIL [lay_sx XMC0 0]
+    lay_drop PBIAS  [lay_sx XMB2 1]
+    lay_drop CMCTRL [lay_sx XMC1 0]
+    lay_drop CMREF  [lay_sx XMC2 1]
+    lay_drop TAIL   [lay_sx XM0 2]
+    lay_drop CASCN  [lay_sx XMPD 0]
+    lay_drop IBN    3.0
+    lay_drop CASCP  [lay_sx XMB3 0]
+    lay_tracks 0.3
 
     # ---- EXTBlock over every rppd
-    property MASKHINTS_EXTBLOCK {*}$a2_hints
+    property MASKHINTS_EXTBLOCK {*}$lay_hints
 
     # ---- labels: ports in the schematic's order, then the probed inner nets
     set i 0
@@ -549,21 +297,16 @@ proc a2_build {} {
         VIM m2 0 [expr {$yN2 + 1.4}] \
         VOP m3 -26.0 [expr {$yP2 + 2.0}] \
         VOM m3 26.0 [expr {$yP2 + 2.0}] \
-        VCM m2 [dict get $a2_dev(XMC2) x] [expr {$yN3 + 2.2}] \
+        VCM m2 [lay_x XMC2] [expr {$yN3 + 2.2}] \
         IBN m2 0 [expr {$yN2 + 2.2}]] {
-        a2_label $net $layer $x $y [incr i]
+        lay_label $net $layer $x $y [incr i]
     }
-    a2_label SENSE m1 0 $ysb
-    a2_label SENSEG m2 -2.0 $gyb
-    a2_label TAIL m2 0 [expr {$yN2 - 3.0}]
-    a2_label CMCTRL m2 0 [expr {$yP2 + 0.6}]
+    lay_label SENSE m1 0 $ysb
+    lay_label SENSEG m2 -2.0 $gyb
+    lay_label TAIL m2 0 [expr {$yN2 - 3.0}]
+    lay_label CMCTRL m2 0 [expr {$yP2 + 0.6}]
 
-    select top cell
-    set root [file normalize [file join [file dirname [info script]] ..]]
-    if {![file exists [file join $root cells amidcoc_dcoc_amp.spice]]} { set root [pwd] }
-    file mkdir [file join $root build gds]
-    gds write [file join $root build gds amidcoc_dcoc_amp.gds]
-    units {*}$saveunits
+    lay_end $saveunits
 }
 
 a2_build

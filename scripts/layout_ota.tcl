@@ -1,1010 +1,536 @@
-# amidcoc_ota layout: the main OTA, drawn on the kit's device generators with every wire by hand.
-# Run alone:  magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc \
-#             scripts/layout_ota.tcl
-# Writes build/gds/amidcoc_ota.gds. The cell's vertical axis is x = 0: P half at x < 0, N half at x > 0.
+# amidcoc_ota (the main OTA): drawn core in Magic, in the manner of layout_a2.tcl.
 #
-# Floorplan, bottom to top:
-#   VSS rail A
-#   R1  IBN row: sinks XMSP/XMSN, tail XMT, bias diode XMB, bleeds (all gates IBN, sources VSS)
-#   R2  pair row: XM1/XM2/XMRP/XMRN interdigitated with end dummies, boosters XMGP/XMGN/XMGR,
-#       sink cascodes XMQP/XMQN
-#   R3  nMOS cascodes XMCP/XMRC/XMCN, XMSD
-#   NWell: VDD tap, R4 pMOS cascodes (XMPCP/XMPGC/XMPCN, XMPD), R5 loads and output pMOS,
-#          VDD rail, R6 CMFB and bias pMOS
-#   R7  CMFB and slow-path nMOS, IBN copies, then VSS rail B
-#   above: resistor arrays, the slow-path capacitor; at the sides: Miller and sense networks
+# Run alone:  magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc scripts/layout_ota.tcl
+# or source it after another cell's script; it makes cell amidcoc_ota and writes
+# build/gds/amidcoc_ota.gds.
+#
+# Floorplan (x = 0 is the axis; the P side, XM1/XMCP/XMPCP/XMLP/XMOP/XMQP/XMSP/XMBLP/XRZP/XCMP/
+# XRSP/XCSP, on the left, the N side mirrored on the right; bias, reference and CMFB devices on the
+# axis). Rows from the top:
+#   top      XCSL (2 x 2 units); XCMP | XCMN Miller capacitors (2 x 2 units), XRZP | XRZN below them
+#   P3       XMGLP XMSLS XMSLD XMSLM XMGLR XMGD XMPD XMGLN     small pMOS
+#   P2       XMOP XMPR XMLP XMPG | XMLN XMPM XMON              sources at VDD
+#   P1       XMPCP XMPGC | XMPCN                               gates at VPC
+#   N3       XMGP XMCP XMRC XMGR | XMCN XMGN                   cascodes and their boosters
+#   N2b      dummy BAABBAAB N ABBAABBA dummy                   the input pair (A = XM1, B = XM2) and
+#   N2a      dummy ABBAABBA P BAABBAAB dummy                   its reference fingers P = XMRP,
+#                                                              N = XMRN: common centroid
+#   N1       XMSP XMGS XMT XMBP XMB XMSN                       gates at IBN, sources at VSS
+#   N0c      XMBLP XMSLT XMSLK XMBLR XMBLN                     gates at IBN (bleeds of L = 12 um in
+#   N0b,N0a  XMBLP | XMBLN                                     three rows)
+#   N4       XMQP XMSD XMSLA XMCTS XMCS | XMCR XMCTR XMSLB XMQN  sink cascodes, CMFB pair side by
+#                                                              side on the axis, slow pair
+#   bottom   rppd field: XRSB | XRSC XRSLS; XRDG (half in each column); XRSP | XRSN with XRSG and
+#            XCSP | XCSN under them; XRSL (half in each column)
+# Wiring: Metal1 in the devices and from supply strips straight down to the tie strip under each
+# row (the devices have no lower gate contacts), Metal2 horizontal tracks, Metal3 vertical drops,
+# Metal4/5 and TopMetal1 only at the capacitors. nMOS rows sit in a pSD tie ring to VSS with a
+# strip under every row, pMOS rows in one NWell with an nSD tie ring to VDD. Magic writes rppd
+# without EXTBlock (111/0); the cell's MASKHINTS_EXTBLOCK property adds it.
 
-# ---------------------------------------------------------------- device table
-# name  type  w (per finger, um)  l (um)  fingers
+source [file join [file dirname [info script]] layout_procs.tcl]
+
+# ---- device table: name, kind, total w (um), l (um), fingers (as in the schematic) ----
 set ota_table {
-    XMB    nmos 5     1   1
-    XMGS   nmos 2.5   2   1
-    XMGD   pmos 2.5   2   1
-    XMBP   nmos 2.5   1   1
-    XMPD   pmos 0.8   1   1
-    XMSD   nmos 2.5   1   1
-    XMT    nmos 5     1   23
-    PAIR   nmos 10    1   36
-    XMCP   nmos 7.5   1   16
-    XMCN   nmos 7.5   1   16
-    XMGP   nmos 10    1   1
-    XMGN   nmos 10    1   1
-    XMGLP  pmos 0.5   2   1
-    XMGLN  pmos 0.5   2   1
-    XMPCP  pmos 7     0.5 16
-    XMPCN  pmos 7     0.5 16
-    XMLP   pmos 3.4   0.5 16
-    XMLN   pmos 3.4   0.5 16
-    XMRC   nmos 7.5   1   2
-    XMGR   nmos 10    1   1
-    XMGLR  pmos 0.5   2   1
-    XMPGC  pmos 7     0.5 2
-    XMPG   pmos 3.4   0.5 2
-    XMBLP  nmos 1     1   1
-    XMBLN  nmos 1     1   1
-    XMBLR  nmos 1     12  1
-    XMOP   pmos 8.335 0.5 6
-    XMON   pmos 8.335 0.5 6
-    XMQP   nmos 5     1   10
-    XMQN   nmos 5     1   10
-    XMSP   nmos 5     1   10
-    XMSN   nmos 5     1   10
-    XMCTS  nmos 5     1   1
-    XMCTR  nmos 5     1   1
-    XMCS   nmos 8     2   2
-    XMCR   nmos 8     2   2
-    XMPR   pmos 5     0.5 1
-    XMPM   pmos 5     0.5 1
-    XMSLT  nmos 1     8   1
-    XMSLA  nmos 10    4   2
-    XMSLB  nmos 10    4   2
-    XMSLD  pmos 1     8   1
-    XMSLM  pmos 1     8   1
-    XMSLS  pmos 3     1   1
-    XMSLK  nmos 1     1   1
+    XMB   nmos   5    1   1
+    XMGS  nmos   2.5  2   1
+    XMGD  pmos   2.5  2   1
+    XMBP  nmos   2.5  1   1
+    XMPD  pmos   0.8  1   1
+    XMSD  nmos   2.5  1   1
+    XMT   nmos 115    1  23
+    XM1   nmos 112    1  16
+    XM2   nmos 112    1  16
+    XMCP  nmos 120    1  16
+    XMCN  nmos 120    1  16
+    XMGP  nmos  10    1   1
+    XMGN  nmos  10    1   1
+    XMGLP pmos   0.5  2   1
+    XMGLN pmos   0.5  2   1
+    XMPCP pmos 112    0.5 16
+    XMPCN pmos 112    0.5 16
+    XMLP  pmos  54.4  0.5 16
+    XMLN  pmos  54.4  0.5 16
+    XMRP  nmos   7    1   1
+    XMRN  nmos   7    1   1
+    XMRC  nmos  15    1   2
+    XMGR  nmos  10    1   1
+    XMGLR pmos   0.5  2   1
+    XMPGC pmos  14    0.5 2
+    XMPG  pmos   6.8  0.5 2
+    XMBLP nmos   8   12   8
+    XMBLN nmos   8   12   8
+    XMBLR nmos   1   12   1
+    XMOP  pmos  49.98 0.5 6
+    XMON  pmos  49.98 0.5 6
+    XMQP  nmos  50    1  10
+    XMQN  nmos  50    1  10
+    XMSP  nmos  50    1  10
+    XMSN  nmos  50    1  10
+    XMCTS nmos   5    1   1
+    XMCTR nmos   5    1   1
+    XMCS  nmos  16    2   2
+    XMCR  nmos  16    2   2
+    XMPR  pmos   5    0.5 1
+    XMPM  pmos   5    0.5 1
+    XMSLT nmos   1    8   1
+    XMSLA nmos  20    4   2
+    XMSLB nmos  20    4   2
+    XMSLD pmos   1    8   1
+    XMSLM pmos   1    8   1
+    XMSLS pmos   3    1   1
+    XMSLK nmos   1    1   1
+    XDUM  nmos   7    1   1
 }
-# PAIR: XM1 16 fingers, XM2 16, XMRP 1, XMRN 1, and one dummy finger at each end (gate, source
-# and drain on TAIL, so it changes no net).
-# rppd arrays: name  w  l (of a segment)  segments. An array's segments are joined in series by
-# Metal2 (a resistor's total length is the sum of its arrays'; the schematic keeps one resistor).
-set ota_res {
-    XRSB   0.5 19.57 10
-    XRSC   0.5 14.65 4
-    XRZP   2   9.0   1
-    XRZN   2   9.0   1
-    XRSP   0.5 43.5  9
-    XRSN   0.5 43.5  9
-    XRDGA  0.5 39.13 6
-    XRDGB  0.5 39.11 2
-    XRSG   1   7.6   1
-    XRSL   0.5 39.14 50
-    XRSLS  0.5 29.3  2
-}
-# cap_cmim: name w l nx ny (units above 30 um a side, the schematic lists the same units)
-set ota_caps {
-    XCMP 17.725 17.725 2 2
-    XCMN 17.725 17.725 2 2
-    XCSP 8.1    8.1    1 1
-    XCSN 8.1    8.1    1 1
-    XCSL 20.375 20.375 2 2
-}
-
-# ---------------------------------------------------------------- small procs
-proc ota_g {v} { return [expr {round($v * 200.0) / 200.0}] }
-
-proc ota_box {x1 y1 x2 y2} {
-    set a [ota_g [expr {min($x1, $x2)}]]; set b [ota_g [expr {min($y1, $y2)}]]
-    set c [ota_g [expr {max($x1, $x2)}]]; set d [ota_g [expr {max($y1, $y2)}]]
-    box values ${a}um ${b}um ${c}um ${d}um
-}
-proc ota_paint {layer x1 y1 x2 y2} { ota_box $x1 $y1 $x2 $y2; paint $layer }
-# horizontal and vertical wires, centred on the given line
-proc ota_hw {layer y x1 x2 {wd 0.4}} {
-    set h [expr {$wd / 2.0}]
-    ota_paint $layer [expr {min($x1,$x2) - $h}] [expr {$y - $h}] [expr {max($x1,$x2) + $h}] [expr {$y + $h}]
-}
-proc ota_vw {layer x y1 y2 {wd 0.4}} {
-    set h [expr {$wd / 2.0}]
-    ota_paint $layer [expr {$x - $h}] [expr {min($y1,$y2) - $h}] [expr {$x + $h}] [expr {max($y1,$y2) + $h}]
-}
-# a via, or a stack of vias from metal m to metal n, centred at x y; the metals in between get
-# pads of 0.42 um (minimum area)
-proc ota_via {x y m n {sx 0.2} {sy 0.2}} {
-    for {set k [expr {$m + 1}]} {$k < $n} {incr k} {
-        set h [expr {$k == 5 ? 0.5 : 0.21}]
-        ota_paint metal$k [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-    }
-    if {$m == 1} { ota_paint metal1 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}] }
-    for {set k $m} {$k < $n} {incr k} {
-        if {$k == 5} { set s 0.62 } else { set s 0 }
-        set hx [expr {max($sx, $s) / 2.0}]; set hy [expr {max($sy, $s) / 2.0}]
-        ota_paint via$k [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-    }
-}
-# a pad of metal k (0.42 um square) with a via up from it
-proc ota_pad {layer x y {h 0.21}} {
-    ota_paint $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+# XDUM: the pair rows' end dummies, every terminal on VSS (LVS drops them; not in the schematic)
+# XMOP/XMON: 50 um in six fingers is no whole number of 5 nm grid steps a finger; 8.33 um fingers
+# give 49.98 um (0.04%).
+# passives: name, kind, w, l, units (capacitor units are nx x ny of w x l; resistor segments in
+# series, of the schematic's total length)
+set ota_passives {
+    XCMP  cap  17.725 17.725 2x2
+    XCMN  cap  17.725 17.725 2x2
+    XCSL  cap  20.37  20.37  2x2
+    XCSP  cap   8.1    8.1   1x1
+    XCSN  cap   8.1    8.1   1x1
+    XRZP  rppd 2       9.0   1
+    XRZN  rppd 2       9.0   1
+    XRSG  rppd 1       7.6   1
+    XRSP  rppd 0.5    43.5   9
+    XRSN  rppd 0.5    43.5   9
+    XRSB  rppd 0.5    39.14  5
+    XRSC  rppd 0.5    29.3   2
+    XRSLS rppd 0.5    29.3   2
+    XRDG  rppd 0.5    39.125 8
+    XRSL  rppd 0.5    39.14 50
 }
 
-# ---------------------------------------------------------------- devices
-proc ota_cell {type params} {
-    set p [magic::gencell_defaults $type sg13g2 [dict create {*}$params]]
-    set gname ${type}_[magic::get_gencell_hash $p]
-    if {[cellname list exists $gname] == 0} {
-        set gname [magic::gencell_makecell sg13g2::$type {*}$params]
-    }
-    return $gname
-}
-proc ota_place {name cell x y} {
-    ota_box $x $y $x $y
-    set inst [getcell $cell child 0 0]
-    select cell $inst
-    identify $name
-    select clear
-}
-# a MOS from the table, the centre of its diffusion at x y; args: generator options (topc, botc ...)
-proc ota_dev {name x y args} {
-    global ota_table ota_d
-    set i [lsearch -exact $ota_table $name]
-    lassign [lrange $ota_table [expr {$i + 1}] [expr {$i + 4}]] type w l nf
-    set cell [ota_cell sg13_lv_$type [list w $w l $l nf $nf guard 0 doports 0 {*}$args]]
-    # the generator centres its cell on the pads too: one row of gate pads moves the diffusion
-    # by 0.095 um away from it
-    set o [dict merge {topc 1 botc 1} $args]
-    set sh [expr {0.095 * ([dict get $o botc] - [dict get $o topc])}]
-    ota_place $name $cell $x [expr {$y - $sh}]
-    set ota_d($name) [list $x $y $w $l $nf [expr {$l + 0.38}]]
-}
-# the same, placed by its top (align t) or bottom (align b) diffusion edge
-proc ota_devt {name x yt args} {
-    global ota_table
-    set i [lsearch -exact $ota_table $name]
-    set w [lindex $ota_table [expr {$i + 2}]]
-    ota_dev $name $x [expr {$yt - $w / 2.0}] {*}$args
-}
-proc ota_devb {name x yb args} {
-    global ota_table
-    set i [lsearch -exact $ota_table $name]
-    set w [lindex $ota_table [expr {$i + 2}]]
-    ota_dev $name $x [expr {$yb + $w / 2.0}] {*}$args
-}
-# geometry of a placed MOS
-proc ota_sx {name i} {   ;# x of source/drain stripe i (0 .. nf, left to right)
-    global ota_d; lassign $ota_d($name) x y w l nf p
-    return [expr {$x + ($i - $nf / 2.0) * $p}]
-}
-proc ota_gx {name f} {   ;# x of gate finger f (0 .. nf-1)
-    global ota_d; lassign $ota_d($name) x y w l nf p
-    return [expr {$x + ($f + 0.5 - $nf / 2.0) * $p}]
-}
-proc ota_top {name} { global ota_d; lassign $ota_d($name) x y w; return [expr {$y + $w / 2.0}] }
-proc ota_bot {name} { global ota_d; lassign $ota_d($name) x y w; return [expr {$y - $w / 2.0}] }
-proc ota_gy {name side} {   ;# centre of the gate pads, top (t) or bottom (b)
-    global ota_d; lassign $ota_d($name) x y w
-    if {$side eq "t"} { return [expr {$y + $w / 2.0 + 0.22}] } else { return [expr {$y - $w / 2.0 - 0.22}] }
-}
-proc ota_nf {name} { global ota_d; return [lindex $ota_d($name) 4] }
-proc ota_left {name} { return [expr {[ota_sx $name 0] - 0.15}] }
-proc ota_right {name} { return [expr {[ota_sx $name [ota_nf $name]] + 0.15}] }
-# Metal1 bar over the gate pads of fingers f1..f2 on one side
-proc ota_gbar {name side {f1 0} {f2 -1}} {
-    global ota_d; lassign $ota_d($name) x y w l
-    if {$f2 < 0} { set f2 [expr {[ota_nf $name] - 1}] }
-    set yc [ota_gy $name $side]
-    set hl [expr {max(($l - 0.22) / 2.0 + 0.05, 0.19)}]
-    ota_paint metal1 [expr {[ota_gx $name $f1] - $hl}] [expr {$yc - 0.105}] \
-        [expr {[ota_gx $name $f2] + $hl}] [expr {$yc + 0.105}]
-    # short-gate pads are too small for Metal2's minimum area: lengthen them away from the channel
-    if {$l < 0.75} {
-        set d [expr {$side eq "t" ? 1 : -1}]
-        for {set f $f1} {$f <= $f2} {incr f} {
-            set x [ota_gx $name $f]
-            ota_paint metal2 [expr {$x - 0.14}] [expr {$yc + $d * 0.145}] [expr {$x + 0.14}] [expr {$yc + $d * 0.4}]
+# ---------------------------------------------------------------- this cell's own procs
+# (the drawing procs both cells use are in layout_procs.tcl)
+# Connect the devices of a row: strips to their tracks (tracks: net -> y offset from ytop), the
+# supply (sup) by Metal1 straight down to the tie strip under the row, gates to gate tracks
+# (gtracks) or to one Metal1 gate line (gline = net). A device with every terminal on sup is a
+# dummy: Metal1 over it all, down to the tie strip.
+proc ota_wire_row {row tracks gtracks {gline ""} {sup ""} {gext 0}} {
+    global lay_rows lay_dev
+    set ytop [dict get $lay_rows($row) ytop]
+    set tiey [dict get $lay_rows($row) tiey]
+    foreach inst [dict get $lay_rows($row) insts] {
+        set d $lay_dev($inst)
+        dict with d {}    ;# the device's x nf sx nets gnet sy1 sy2 hw (see lay_mos)
+        if {[lsort -unique [concat $nets $gnet]] eq $sup} {
+            lay_paint m1 [expr {$x - $hw + 0.02}] [expr {$tiey - 0.1}] [expr {$x + $hw - 0.02}] [expr {$ytop + 0.08}]
+            continue
+        }
+        set diode 0
+        foreach sx [dict get $d sx] net $nets {
+            if {$net eq $sup} {
+                lay_vw m1 $sx [expr {$tiey - 0.1}] [expr {$sy1 + 0.3}] 0.26
+                continue
+            }
+            if {$net eq $gnet} {
+                # diode: strip joined to the gate bar above it
+                lay_vw m1 $sx [expr {$sy2 - 0.3}] [expr {$ytop + 0.08}] 0.26
+                set diode $sx
+                continue
+            }
+            lay_strip $row $inst $tracks $net $sx
+        }
+        if {$gline ne ""} {
+            if {$gnet ne $gline} { error "ota: $inst gate is not on the line $gline" }
+        } elseif {[dict exists $gtracks $gnet]} {
+            set y [expr {$ytop + [dict get $gtracks $gnet]}]
+            # a single-finger diode takes its gate up on its own strip's Metal1
+            set xg [expr {$diode != 0 && $nf == 1 ? $diode : $x}]
+            lay_vw m1 $xg [expr {$ytop - 0.08}] [expr {$y + 0.2}] 0.3
+            lay_via 1 $xg $y
+            lay_tap $gnet $xg $y
+        } elseif {$diode == 0} {
+            error "ota: no gate track for $gnet in row $row ($inst)"
         }
     }
+    if {$gline ne ""} { lay_gate_line $row $gline $gext }
 }
-# Metal2 of stripe i lengthened by dy beyond the diffusion (narrow devices, minimum area)
-proc ota_sext {name i dy} {
-    global ota_d; lassign $ota_d($name) x y w
-    set sx [ota_sx $name $i]
-    if {$dy < 0} { set y0 [expr {$y - $w / 2.0 + 0.03}] } else { set y0 [expr {$y + $w / 2.0 - 0.03}] }
-    ota_paint metal2 [expr {$sx - 0.1}] $y0 [expr {$sx + 0.1}] [expr {$y0 + $dy}]
-}
-# stripes i (a list) run on Metal2 to the line y (a rail), from the end nearest to it
-proc ota_sdrop {name stripes y} {
-    global ota_d; lassign $ota_d($name) x yc w
-    set e [expr {$w / 2.0 - 0.03}]
-    foreach i $stripes {
-        set sx [ota_sx $name $i]
-        if {$y < $yc} { set y0 [expr {$yc - $e}] } else { set y0 [expr {$yc + $e}] }
-        ota_paint metal2 [expr {$sx - 0.1}] $y [expr {$sx + 0.1}] $y0
+
+# A column of rppd segments lying along x, n of them, from y0 down at pitch 2 um, between inner
+# x xi and the outer side s (-1 left, 1 right); joined in series by Metal1 at alternate ends,
+# the first join at the inner end (first = inner) or the outer one. Returns the free ends: the
+# first segment's and the last one's.
+proc ota_rcol {name w l n s xi y0 {first inner}} {
+    global lay_hints
+    set h0 [llength $lay_hints]
+    set hs [expr {$l / 2. + 0.24}]
+    set ends {}
+    set prev {}
+    for {set k 0} {$k < $n} {incr k} {
+        set y [expr {$y0 - 2.0 * $k}]
+        set heads [lay_rppd ${name}_$k $w $l [expr {$s * ($xi + $hs)}] $y 1]
+        set hl [lsort -real -index 0 $heads]
+        if {$s > 0} { set hl [lreverse $hl] }
+        # hl: outer, inner
+        set join [expr {($k % 2 == 1) == ($first eq "inner") ? 1 : 0}]
+        if {$k > 0} {
+            lassign [lindex $hl $join] hx0 hy0
+            lay_vw m1 $hx0 [expr {$hy0 - 0.23}] [expr {$hy0 + 2.23}] 0.29
+        }
+        if {$k == 0} { lappend ends [lindex $hl [expr {$first eq "inner" ? 0 : 1}]] }
+        if {$k == $n - 1} { lappend ends [lindex $hl [expr {1 - $join}]] }
     }
-}
-# a Metal3 strap at height y across stripes (a list), with a via2 on each
-proc ota_strap {name stripes y {wd 0.4} {ext 0}} {
-    set xs {}
-    foreach i $stripes { set sx [ota_sx $name $i]; lappend xs $sx; ota_via $sx $y 2 3 0.2 [expr {max($wd, 0.2)}] }
-    ota_hw metal3 $y [expr {[tcl::mathfunc::min {*}$xs] - $ext}] [expr {[tcl::mathfunc::max {*}$xs] + $ext}] $wd
-}
-# a net's label on metal at x y; ports get their index in the schematic's order
-proc ota_label {name layer x y {index 0}} {
-    ota_box $x $y $x $y
-    label $name c $layer
-    if {$index > 0} { port make $index }
-}
-proc ota_even {n} { set r {}; for {set i 0} {$i <= $n} {incr i 2} { lappend r $i }; return $r }
-proc ota_odd {n} { set r {}; for {set i 1} {$i <= $n} {incr i 2} { lappend r $i }; return $r }
-# via2 on stripes (a list) at height y, no strap
-proc ota_vias {name stripes y} {
-    foreach i $stripes { ota_via [ota_sx $name $i] $y 2 3 }
-}
-# via2 on the gate pad of finger f (L of 1 um and more), with a Metal3 pad over it
-proc ota_gvia {name f side} {
-    set x [ota_gx $name $f]; set y [ota_gy $name $side]
-    ota_paint metal3 [expr {$x - 0.2}] [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}]
-    ota_via $x $y 2 3
-}
-# Metal2 from the gate pad of finger f into the channel, down (or up) to y, with a via2 there
-proc ota_gchan {name f side y} {
-    set x [ota_gx $name $f]; set yp [ota_gy $name $side]
-    set ye [expr {$y < $yp ? $y - 0.1 : $y + 0.1}]
-    ota_vw metal2 $x $ye $yp 0.2
-    ota_via $x $y 2 3
+    # one EXTBlock rectangle over the whole column (Magic's property takes 200 arguments at most)
+    set b [lrange $lay_hints $h0 end]
+    set xs {}; set ys {}
+    foreach {a c d e} $b { lappend xs $a $d; lappend ys $c $e }
+    set lay_hints [lreplace $lay_hints $h0 end [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::min {*}$ys] \
+        [tcl::mathfunc::max {*}$xs] [tcl::mathfunc::max {*}$ys]]
+    return $ends
 }
 
-# substrate and well taps (with Metal1 and Metal2 over them)
-proc ota_ptap {x1 y1 x2 y2 {m2 1}} {
-    ota_paint psd $x1 $y1 $x2 $y2
-    ota_paint psc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    ota_paint metal1 $x1 $y1 $x2 $y2
-    if {$m2} {
-        ota_paint via1 [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+# ---------------------------------------------------------------- the cell
+# next row over the cursor: its tie strip (bottom y) and the y of its gate bar, for devices of
+# diffusion width W and G gate tracks above
+proc ota_next {W G} {
+    global ota_cur
+    set tie [expr {$ota_cur + 0.5}]
+    set ytop [expr {$tie + 1.6 + $W + 0.22}]
+    set ota_cur [expr {$ytop + ($G > 0 ? 0.6 + 0.8 * ($G - 1) + 0.25 : 0.35)}]
+    return [list $tie $ytop]
+}
+# strip nets of a device of nf fingers whose strips alternate a b a b ..., from the left
+proc ota_alt {a b nf} {
+    set nets [list $a]
+    for {set k 1} {$k <= $nf} {incr k} { lappend nets [expr {$k % 2 ? $b : $a}] }
+    return $nets
+}
+
+proc ota_rows {} {
+    global ota_cur ota_ties ota_pties ota_ntop ota_nwb ota_ptop ota_nwt
+    set ota_ties {}
+    # ---- nMOS rows, from the bottom (y = 0, the pSD ring's lower edge, is N4's tie strip)
+    set ota_cur -0.5
+    lassign [ota_next 10 5] tie yN4
+    # CMFB pair XMCS | XMCR side by side on the axis, their tails beside them, the slow pair's
+    # halves beyond, the sink cascodes at the ends
+    lay_row N4 $yN4 1.0 [expr {$tie + 0.5}] {
+        {XMQP  XMQP  10 VSC    {SINKP VOP SINKP VOP SINKP VOP SINKP VOP SINKP VOP SINKP}}
+        {XMSD  XMSD   1 VSC    {VSC SCR}}
+        {XMSLA XMSLA  2 SLOWG  {SLOWD SLOWT SLOWD}}
+        {XMCTS XMCTS  1 IBN    {VSS SENSET}}
+        {XMCS  XMCS   2 SENSEG {GATE SENSET GATE}}
+        {XMCR  XMCR   2 VCM    {REFD REFT REFD}}
+        {XMCTR XMCTR  1 IBN    {REFT VSS}}
+        {XMSLB XMSLB  2 VCM    {SLOWO SLOWT SLOWO}}
+        {- 1.68}
+        {XMQN  XMQN  10 VSC    {SINKN VOM SINKN VOM SINKN VOM SINKN VOM SINKN VOM SINKN}}
     }
-}
-proc ota_ntap {x1 y1 x2 y2 {m2 1}} {
-    ota_paint nsd $x1 $y1 $x2 $y2
-    ota_paint nsc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
-    ota_paint metal1 $x1 $y1 $x2 $y2
-    if {$m2} {
-        ota_paint via1 [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
+    ota_wire_row N4 {VOP -0.9 GATE -0.9 REFD -0.9 SLOWD -0.9 SLOWO -0.9 VOM -0.9 \
+        SINKP -2.2 SCR -2.2 SENSET -2.2 REFT -2.2 SINKN -2.2 SLOWT -3.5} \
+        {VSC 0.6 SENSEG 1.4 VCM 2.2 SLOWG 3.0 IBN 3.8} "" VSS
+    # bleeds: three rows of long fingers, P half left, N half right
+    foreach r {N0a N0b N0c} k {0 1 2} {
+        lassign [ota_next 1 0] tie y
+        lappend ota_ties $tie
+        if {$k < 2} {
+            lay_row $r $y 1.0 [expr {$tie + 0.5}] [list \
+                [list XMBLP_$k XMBLP 3 IBN {VSS CASP VSS CASP}] \
+                [list XMBLN_$k XMBLN 3 IBN {CASN VSS CASN VSS}]]
+        } else {
+            lay_row $r $y 1.0 [expr {$tie + 0.5}] {
+                {XMBLP_2 XMBLP 2 IBN {VSS CASP VSS}}
+                {XMSLT   XMSLT 1 IBN {SLOWT VSS}}
+                {XMSLK   XMSLK 1 IBN {GATE VSS}}
+                {XMBLR   XMBLR 1 IBN {VSS REFC}}
+                {XMBLN_2 XMBLN 2 IBN {VSS CASN VSS}}
+            }
+        }
+        ota_wire_row $r {CASP -0.7 CASN -0.7 SLOWT -0.7 REFC -0.7 GATE -0.7} {} IBN VSS
     }
-}
-
-
-# ---------------------------------------------------------------- passives
-# an rppd array from the table, centred at x y; its segments are 0.98 um apart
-proc ota_rarr {name x y} {
-    global ota_res ota_r ota_ext
-    set i [lsearch -exact $ota_res $name]
-    lassign [lrange $ota_res [expr {$i + 1}] [expr {$i + 3}]] w l n
-    set cell [ota_cell rppd [list w $w l $l nx $n bar 0 guard 0 doports 0]]
-    ota_place $name $cell $x $y
-    set p [expr {$w + 0.48}]
-    set ota_r($name) [list $x $y $w $l $n $p]
-    # EXTBlock (111/0), which Magic does not write for rppd: 0.18 um around the poly
-    set hx [expr {($n - 1) * $p / 2.0 + $w / 2.0 + 0.18}]
-    set hy [expr {$l / 2.0 + 0.43 + 0.18}]
-    lappend ota_ext [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
-}
-proc ota_rx {name k} { global ota_r; lassign $ota_r($name) x y w l n p; return [expr {$x + ($k - ($n - 1) / 2.0) * $p}] }
-proc ota_ry {name side} {   ;# centre of the end pads, top (t) or bottom (b)
-    global ota_r; lassign $ota_r($name) x y w l
-    return [expr {$side eq "t" ? $y + $l / 2.0 + 0.24 : $y - $l / 2.0 - 0.24}]
-}
-# Metal2 joining the end pads of segment k of a and segment j of b on one side
-proc ota_rjoin {a k b j side} {
-    global ota_r; set hw [expr {[lindex $ota_r($a) 2] / 2.0 - 0.07}]
-    set y1 [ota_ry $a $side]; set y2 [ota_ry $b $side]
-    ota_paint metal2 [expr {[ota_rx $a $k] - $hw}] [expr {min($y1, $y2) - 0.14}] \
-        [expr {[ota_rx $b $j] + $hw}] [expr {max($y1, $y2) + 0.14}]
-}
-# the segments of an array in series: tops joined after even segments, bottoms after odd ones
-proc ota_rserp {name} {
-    global ota_r; set n [lindex $ota_r($name) 4]
-    for {set k 0} {$k < $n - 1} {incr k} {
-        ota_rjoin $name $k $name [expr {$k + 1}] [expr {$k % 2 ? "b" : "t"}]
+    # IBN row
+    lassign [ota_next 5 0] tie yN1
+    lappend ota_ties $tie
+    lay_row N1 $yN1 1.0 [expr {$tie + 0.5}] [list \
+        {XMSP  XMSP  10 IBN {VSS SINKP VSS SINKP VSS SINKP VSS SINKP VSS SINKP VSS}} \
+        {XMGS  XMGS   1 IBN {BOOSTB VSS}} \
+        [list XMT XMT 23 IBN [ota_alt TAIL VSS 23]] \
+        {XMBP  XMBP   1 IBN {VSS VPC}} \
+        {XMB   XMB    1 IBN {VSS IBN}} \
+        {XMSN  XMSN  10 IBN {VSS SINKN VSS SINKN VSS SINKN VSS SINKN VSS SINKN VSS}}]
+    ota_wire_row N1 {SINKP -0.9 BOOSTB -0.9 TAIL -0.9 VPC -0.9 SINKN -0.9} {} IBN VSS
+    # input pair: two rows, A = XM1 (VIP, CASP), B = XM2 (VIM, CASN), P = XMRP, N = XMRN (REFC);
+    # each device has four fingers in each half of each row, mirrored, so its centroid is on the
+    # axis between the rows; the reference fingers sit on the axis, one in each row
+    set fing {A {XM1 VIP CASP} B {XM2 VIM CASN} P {XMRP VIP REFC} N {XMRN VIM REFC}}
+    foreach r {N2a N2b} pat {ABBAABBAPBAABBAAB BAABBAABNABBAABBA} {
+        lassign [ota_next 7 2] tie y
+        lappend ota_ties $tie
+        set spec [list [list ${r}_D0 XDUM 1 VSS {VSS VSS}]]
+        set i 0
+        foreach c [split $pat ""] {
+            lassign [dict get $fing $c] dev g dn
+            # strips: drain outside, source (TAIL) towards the axis
+            set nets [expr {$i < 8 ? [list $dn TAIL] : [list TAIL $dn]}]
+            lappend spec [list ${dev}_${r}_$i $dev 1 $g $nets]
+            incr i
+        }
+        lappend spec [list ${r}_D1 XDUM 1 VSS {VSS VSS}]
+        lay_row $r $y 0.6 [expr {$tie + 0.5}] $spec
+        ota_wire_row $r {TAIL -1.0 CASP -2.6 CASN -4.2 REFC -5.8} {VIP 0.6 VIM 1.4} "" VSS
     }
+    # cascodes and boosters
+    lassign [ota_next 10 2] tie yN3
+    lappend ota_ties $tie
+    lay_row N3 $yN3 1.0 [expr {$tie + 0.5}] [list \
+        {XMGP XMGP  1 CASP   {BOOSTP TAIL}} \
+        [list XMCP XMCP 16 BOOSTP [ota_alt FIRSTP CASP 16]] \
+        {XMRC XMRC  2 BOOSTR {GATE REFC GATE}} \
+        {XMGR XMGR  1 REFC   {TAIL BOOSTR}} \
+        [list XMCN XMCN 16 BOOSTN [ota_alt FIRSTN CASN 16]] \
+        {XMGN XMGN  1 CASN   {TAIL BOOSTN}}]
+    ota_wire_row N3 {FIRSTP -0.9 GATE -0.9 FIRSTN -0.9 BOOSTP -0.9 BOOSTR -0.9 BOOSTN -0.9 \
+        CASP -2.5 REFC -2.5 CASN -2.5 TAIL -4.1} {BOOSTP 0.6 BOOSTR 0.6 BOOSTN 0.6 CASP 1.4 REFC 1.4 CASN 1.4}
+    set ota_cur [expr {$ota_cur + 0.5}]
+    set ota_ntop [expr {$ota_cur + 0.6}]
+
+    # ---- pMOS rows in one NWell, from its nSD ring's lower edge (P1's tie strip)
+    set ota_nwb [expr {$ota_ntop + 0.7}]
+    set ota_cur [expr {$ota_nwb + 0.3 - 0.5}]
+    set ota_pties {}
+    lassign [ota_next 7 0] tie yP1
+    lay_row P1 $yP1 1.0 [expr {$tie + 0.5}] [list \
+        [list XMPCP XMPCP 16 VPC [ota_alt FIRSTP LOADP 16]] \
+        {XMPGC XMPGC 2 VPC {GATE LOADREF GATE}} \
+        [list XMPCN XMPCN 16 VPC [ota_alt FIRSTN LOADN 16]]]
+    # the gate line runs on to VPC's drop beyond the devices
+    ota_wire_row P1 {FIRSTP -0.9 GATE -0.9 FIRSTN -0.9 LOADP -2.5 LOADREF -2.5 LOADN -2.5} {} VPC "" 2.5
+    lassign [ota_next 8.33 3] tie yP2
+    lappend ota_pties $tie
+    lay_row P2 $yP2 1.0 [expr {$tie + 0.5}] [list \
+        {XMOP XMOP 6 FIRSTP {VOP VDD VOP VDD VOP VDD VOP}} \
+        {XMPR XMPR 1 REFD   {REFD VDD}} \
+        [list XMLP XMLP 16 GATE [ota_alt LOADP VDD 16]] \
+        {XMPG XMPG 2 GATE   {LOADREF VDD LOADREF}} \
+        [list XMLN XMLN 16 GATE [ota_alt LOADN VDD 16]] \
+        {XMPM XMPM 1 REFD   {VDD GATE}} \
+        {XMON XMON 6 FIRSTN {VOM VDD VOM VDD VOM VDD VOM}}]
+    ota_wire_row P2 {VOP -0.9 LOADP -0.9 LOADREF -0.9 LOADN -0.9 GATE -0.9 VOM -0.9} \
+        {FIRSTP 0.6 FIRSTN 0.6 GATE 1.4 REFD 2.2} "" VDD
+    lassign [ota_next 3 4] tie yP3
+    lappend ota_pties $tie
+    lay_row P3 $yP3 1.0 [expr {$tie + 0.5}] {
+        {XMGLP XMGLP 1 BOOSTB {BOOSTP VDD}}
+        {XMSLS XMSLS 1 SLOWO  {GATE SLOWS}}
+        {XMSLD XMSLD 1 SLOWD  {SLOWD VDD}}
+        {XMSLM XMSLM 1 SLOWD  {VDD SLOWO}}
+        {XMGLR XMGLR 1 BOOSTB {VDD BOOSTR}}
+        {XMGD  XMGD  1 BOOSTB {BOOSTB VDD}}
+        {XMPD  XMPD  1 VPC    {VPC VDD}}
+        {XMGLN XMGLN 1 BOOSTB {VDD BOOSTN}}
+    } -4.35
+    ota_wire_row P3 {GATE -0.47 SLOWO -0.47 BOOSTP -0.47 BOOSTR -0.47 BOOSTN -0.47 SLOWS -2.0} \
+        {SLOWO 0.6 SLOWD 1.4 BOOSTB 2.2 VPC 3.0} "" VDD
+    set ota_cur [expr {$ota_cur + 0.5}]
+    set ota_ptop [expr {$ota_cur + 0.6}]
+    set ota_nwt [expr {$ota_ptop + 0.3}]
 }
-# a terminal: via2 on the end pad of segment k, with the pad's Metal2 lengthened outward
-proc ota_rterm {name k side} {
-    global ota_r; set hw [expr {[lindex $ota_r($name) 2] / 2.0 - 0.07}]
-    set x [ota_rx $name $k]; set y [ota_ry $name $side]
-    set d [expr {$side eq "t" ? 0.45 : -0.45}]
-    ota_paint metal2 [expr {$x - $hw}] [expr {$y - 0.14}] [expr {$x + $hw}] [expr {$y + $d}]
-    ota_paint metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    ota_via $x $y 2 3
-}
-# a cap_cmim from the table, centred at x y. e: half-size of the bottom plate; t: the tabs'
-# offset from the centre (one unit: the centre)
-proc ota_carr {name x y} {
-    global ota_caps ota_c
-    set i [lsearch -exact $ota_caps $name]
-    lassign [lrange $ota_caps [expr {$i + 1}] [expr {$i + 4}]] w l nx ny
-    set cell [ota_cell cap_cmim [list w $w l $l nx $nx ny $ny doports 0]]
-    ota_place $name $cell $x $y
-    if {$nx == 1} { set e [expr {$w / 2.0 + 0.6}]; set t 0.0 } else {
-        set e [expr {$w + 1.5}]; set t [expr {0.3 + ($w + 1.2) / 2.0}] }
-    set ota_c($name) [list $x $y $e $t]
-}
-# top plate (TopMetal1) out through the top (t) or bottom (b) edge at x offset dx, down to Metal4
-proc ota_ctop {name dx side} {
-    global ota_c; lassign $ota_c($name) x y e
-    set s [expr {$side eq "t" ? 1 : -1}]
-    set xc [expr {$x + $dx}]
-    ota_paint metal6 [expr {$xc - 0.82}] [expr {$y + $s * ($e - 1.0)}] [expr {$xc + 0.82}] [expr {$y + $s * ($e + 2.4)}]
-    set yv [expr {$y + $s * ($e + 1.8)}]
-    ota_via $xc $yv 4 6 0.62 0.62
-    return [list $xc $yv]
-}
-# bottom plate (Metal5) out through an edge at x offset dx, down to Metal4
-proc ota_cbot {name dx side} {
-    global ota_c; lassign $ota_c($name) x y e
-    set s [expr {$side eq "t" ? 1 : -1}]
-    set xc [expr {$x + $dx}]
-    ota_paint metal5 [expr {$xc - 0.5}] [expr {$y + $s * ($e - 0.5)}] [expr {$xc + 0.5}] [expr {$y + $s * ($e + 1.5)}]
-    set yv [expr {$y + $s * ($e + 1.0)}]
-    ota_via $xc $yv 4 5 0.4 0.4
-    return [list $xc $yv]
-}
 
-# ---------------------------------------------------------------- start the cell
-set ota_units [units]
-units microns
-load amidcoc_ota
-
-# ---------------------------------------------------------------- placement
-# VSS rail A: y 0 .. 2
-set ota_yA 0.0
-# R1: IBN row, tops at 8.5, gates on top, sources dropped to rail A
-set ota_y1 8.5
-ota_devt XMT     0.0   $ota_y1 botc 0
-ota_devt XMBLR -23.86  $ota_y1 botc 0
-ota_devt XMB    18.36  $ota_y1 botc 0
-ota_devt XMBLP -32.54  $ota_y1 botc 0
-ota_devt XMBLN  32.54  $ota_y1 botc 0
-ota_devt XMSP  -41.93  $ota_y1 botc 0
-ota_devt XMSN   41.93  $ota_y1 botc 0
-
-# R2: pair row, centre y 17, gates on both sides (VIP on top, VIM below)
-set ota_y2 17.0
-ota_dev PAIR    0.0   $ota_y2
-ota_dev XMGP  -28.44  $ota_y2 botc 0
-ota_dev XMGN   28.44  $ota_y2 botc 0
-ota_dev XMGR   31.12  $ota_y2 botc 0
-ota_dev XMQP  -40.5   $ota_y2 botc 0
-ota_dev XMQN   40.5   $ota_y2 botc 0
-
-# R3: nMOS cascodes, bottoms at 25.85, gates below
-set ota_y3 25.85
-ota_devb XMCP  -14.22 $ota_y3 topc 0
-ota_devb XMRC    0.0  $ota_y3 topc 0
-ota_devb XMCN   14.22 $ota_y3 topc 0
-ota_devb XMSD  -36.0  $ota_y3 botc 0
-
-# R4: pMOS cascodes, bottoms at 39.2, gates below (VPC)
-set ota_y4 39.2
-ota_devb XMPCP -14.22 $ota_y4 topc 0
-ota_devb XMPD   -4.5  $ota_y4 botc 0
-ota_devb XMPGC   0.0  $ota_y4 topc 0
-ota_devb XMPCN  14.22 $ota_y4 topc 0
-ota_devb XMGLP -24.0  $ota_y4 botc 0
-ota_devb XMGLR   4.5  $ota_y4 botc 0
-ota_devb XMGLN  24.0  $ota_y4 botc 0
-
-# R5: loads and output pMOS, tops at 52, gates below, sources up to the VDD rail
-set ota_y5 52.0
-ota_devt XMLP  -14.22 $ota_y5 topc 0
-ota_devt XMPG    0.0  $ota_y5 topc 0
-ota_devt XMLN   14.22 $ota_y5 topc 0
-ota_devt XMOP  -27.5  $ota_y5 topc 0
-ota_devt XMON   27.5  $ota_y5 topc 0
-
-# R6: CMFB and bias pMOS, tops at 62, gates on top, sources down to the VDD rail
-set ota_y6 62.0
-ota_devt XMSLD -22.26 $ota_y6 botc 0
-ota_devt XMSLM -12.38 $ota_y6 botc 0
-ota_devt XMGD   -1.8  $ota_y6 botc 0
-ota_devt XMPM    8.63 $ota_y6 botc 0
-ota_devt XMPR   11.01 $ota_y6 botc 0
-ota_devt XMSLS  13.94 $ota_y6 botc 0
-
-# R7: CMFB and slow-path nMOS, bottoms at 66, gates below, sources up to VSS rail B
-set ota_y7 67.0
-ota_devb XMCS   -3.0  $ota_y7 topc 0
-ota_devb XMCR    3.0  $ota_y7 topc 0
-ota_devb XMCTS  -7.57 $ota_y7 topc 0
-ota_devb XMCTR   7.57 $ota_y7 topc 0
-ota_devb XMSLA -14.44 $ota_y7 topc 0
-ota_devb XMSLB  14.44 $ota_y7 topc 0
-ota_devb XMSLT -24.81 $ota_y7 topc 0
-ota_devb XMSLK  21.31 $ota_y7 topc 0
-ota_devb XMGS   24.69 $ota_y7 topc 0
-ota_devb XMBP   28.07 $ota_y7 topc 0
-
-# ---------------------------------------------------------------- rails, taps and wells
-set ota_xr 50.0
-# VSS rail A (substrate tie, Metal1 and Metal2)
-ota_ptap -$ota_xr 0.3 $ota_xr 1.7
-ota_paint metal2 -$ota_xr 0.0 $ota_xr 2.0
-# ties beside the pair (they also take the dummies' gates)
-ota_ptap -26.6 12.0 -25.6 22.0
-ota_ptap  25.6 12.0  26.6 22.0
-# tie above the cascodes
-ota_ptap -26.6 34.0 26.6 34.8 0
-# NWell over R4 .. R6
-ota_paint nwell -33.0 35.6 33.0 63.0
-ota_ntap -32.6 36.4 32.6 37.2 0
-ota_ntap -32.6 53.6 32.6 55.4
-ota_paint metal2 -32.6 53.5 32.6 55.5
-# VSS rail B
-ota_ptap -$ota_xr 78.1 $ota_xr 79.9
-ota_paint metal2 -$ota_xr 78.0 $ota_xr 80.0
-
-
-# ---------------------------------------------------------------- wiring, R1 .. R3
-# A/B/R units of the pair row, left to right; unit k holds fingers 2k+1 and 2k+2 around drain
-# stripe 2k+2. A = XM1 (CASP, VIP), B = XM2 (CASN, VIM), R = XMRP (VIP) and XMRN (VIM) on REFC.
-set ota_units {A B B A A B B A R A B B A A B B A}
-set ota_dA {}; set ota_dB {}; set ota_gP {}; set ota_gM {}
-for {set k 0} {$k < 17} {incr k} {
-    set u [lindex $ota_units $k]
-    set f1 [expr {2 * $k + 1}]; set f2 [expr {2 * $k + 2}]
-    switch $u {
-        A { lappend ota_dA $f2; lappend ota_gP $f1 $f2 }
-        B { lappend ota_dB $f2; lappend ota_gM $f1 $f2 }
-        R { lappend ota_gP $f1; lappend ota_gM $f2 }
+proc ota_build {} {
+    global ota_table ota_passives lay_dev lay_rows lay_hints
+    global ota_ties ota_pties ota_ntop ota_nwb ota_ptop ota_nwt
+    # MOS devices without bottom gate contacts, so that the space under the diffusion stays free
+    # for the supply strips' Metal1
+    set saveunits [lay_begin amidcoc_ota $ota_table 0]
+    foreach {n k w l u} $ota_passives { set pas($n) [list $k $w $l $u] }
+    ota_rows
+    set XR 44.0
+    if {[info exists ::ota_debug]} {
+        foreach r [lsort [array names lay_rows]] {
+            puts "row $r ytop [dict get $lay_rows($r) ytop] x [format %.2f [dict get $lay_rows($r) xa]] .. [format %.2f [dict get $lay_rows($r) xb]]"
+        }
+        foreach i [lsort [array names lay_dev]] {
+            puts "dev $i x [format %.2f [dict get $lay_dev($i) x]] hw [format %.2f [dict get $lay_dev($i) hw]] sx [lmap v [dict get $lay_dev($i) sx] {format %.2f $v}]"
+        }
     }
-}
-set ota_tailS [concat 0 [ota_odd 36] 36]
+    # ties: pSD ring round the nMOS rows, NWell with an nSD ring round the pMOS rows
+    lay_ring psd psc -$XR 0 $XR $ota_ntop $ota_ties
+    lay_paint nwell [expr {-$XR - 0.5}] $ota_nwb [expr {$XR + 0.5}] $ota_nwt
+    set ynr [expr {$ota_nwb + 0.6}]
+    lay_ring nsd nsc [expr {-$XR + 0.2}] [expr {$ota_nwb + 0.3}] [expr {$XR - 0.2}] [expr {$ota_nwt - 0.3}] $ota_pties
 
-# R1: IBN bar over the top pads, sources down to rail A
-set y [ota_gy XMT t]
-ota_paint metal1 [expr {[ota_gx XMSP 0] - 0.44}] [expr {$y - 0.105}] [expr {[ota_gx XMSN 9] + 0.44}] [expr {$y + 0.105}]
-ota_sdrop XMT  [ota_even 23] 1.0
-ota_sdrop XMSP [ota_even 10] 1.0
-ota_sdrop XMSN [ota_even 10] 1.0
-ota_sdrop XMBLP {0} 1.0
-ota_sdrop XMBLN {1} 1.0
-ota_sdrop XMBLR {0} 1.0
-ota_sdrop XMB   {0} 1.0
-# XMB: drain to its gate
-ota_gvia XMB 0 t
-ota_vias XMB {1} 7.8
-ota_paint metal3 [expr {[ota_gx XMB 0] - 0.2}] 7.6 [expr {[ota_sx XMB 1] + 0.2}] [expr {[ota_gy XMB t] + 0.15}]
-
-# TAIL: XMT drains, two straps, up to the pair's sources on M4
-ota_strap XMT [ota_odd 23] 5.0 0.6
-ota_strap XMT [ota_odd 23] 7.0 0.6
-set ota_xTail {-14.0 -9.0 -3.5 3.5 9.0 14.0}
-# pair row straps
-ota_hw metal3 12.8 [ota_sx XMGP 0] [ota_sx XMGR 1] 0.6
-ota_hw metal3 21.2 [ota_sx XMGP 0] [ota_sx XMGR 1] 0.6
-foreach yy {12.8 21.2} {
-    foreach i $ota_tailS { ota_via [ota_sx PAIR $i] $yy 2 3 0.2 0.6 }
-    ota_via [ota_sx XMGP 0] $yy 2 3 0.2 0.6
-    ota_via [ota_sx XMGN 1] $yy 2 3 0.2 0.6
-    ota_via [ota_sx XMGR 1] $yy 2 3 0.2 0.6
-}
-foreach x $ota_xTail {
-    ota_vw metal4 $x 5.0 21.2 0.6
-    foreach yy {5.0 7.0 12.8 21.2} { ota_via $x $yy 3 4 0.4 0.4 }
-}
-# pair drains
-ota_hw metal3 15.0 [ota_gx XMGP 0] [ota_sx PAIR 34] 0.6
-foreach i $ota_dA { ota_via [ota_sx PAIR $i] 15.0 2 3 0.2 0.6 }
-ota_hw metal3 17.0 [ota_sx PAIR 2] [ota_gx XMGN 0] 0.6
-foreach i $ota_dB { ota_via [ota_sx PAIR $i] 17.0 2 3 0.2 0.6 }
-ota_hw metal3 19.0 [ota_sx XMBLR 1] [ota_gx XMGR 0] 0.6
-ota_via [ota_sx PAIR 18] 19.0 2 3 0.2 0.6
-# boosters' gates through their channels
-ota_gchan XMGP 0 t 15.0
-ota_gchan XMGN 0 t 17.0
-ota_gchan XMGR 0 t 19.0
-# pair gates: VIP on the top pads, VIM on the bottom pads
-ota_hw metal3 [ota_gy PAIR t] [ota_gx PAIR 1] [ota_gx PAIR 34] 0.3
-foreach f $ota_gP { ota_via [ota_gx PAIR $f] [ota_gy PAIR t] 2 3 }
-ota_hw metal3 [ota_gy PAIR b] [ota_gx PAIR 1] [ota_gx PAIR 34] 0.3
-foreach f $ota_gM { ota_via [ota_gx PAIR $f] [ota_gy PAIR b] 2 3 }
-# dummies: gate, source and drain on TAIL
-foreach f {0 35} {
-    ota_gvia PAIR $f t
-    ota_vw metal3 [ota_gx PAIR $f] 21.2 [ota_gy PAIR t] 0.3
-}
-
-# VSS spines (M4) from rail A to rail B, through the ties beside the pair and above the cascodes
-foreach x {-26.1 26.1} {
-    ota_vw metal4 $x 0.6 79.4 0.6
-    ota_via $x 1.0 2 4 0.4 0.4
-    ota_via $x 79.0 2 4 0.4 0.4
-    ota_via $x 34.4 1 4 0.4 0.4
-}
-ota_via -26.1 18.0 1 4 0.4 0.4
-ota_via 26.1 15.0 1 4 0.4 0.4
-
-# R2 output sink cascodes: SINKP/SINKN down to the sinks, VOP/VOM straps, VSC on the gates
-foreach {q s xs} {XMQP XMSP {-44.0 -38.5} XMQN XMSN {44.0 38.5}} {
-    ota_strap $q [ota_even 10] 15.0 0.6
-    ota_strap $s [ota_odd 10] 6.0 0.6
-    foreach x $xs {
-        ota_vw metal4 $x 6.0 15.0 0.6
-        ota_via $x 6.0 3 4 0.4 0.4
-        ota_via $x 15.0 3 4 0.4 0.4
+    # ---- rppd field under the pSD ring: segments lying along x, two columns from x = +-2.425,
+    # pitch 2 um; resistors in series by Metal1 at alternate ends
+    set xi 2.425
+    # XRSB (VDD at the outer top end, VSC at the inner bottom end) left; XRSC (VSS at the top,
+    # SCR) and XRSLS (VDD at the top, SLOWS) right
+    lassign $pas(XRSB) k w l n
+    lassign [ota_rcol XRSB $w $l $n -1 $xi -2.0] rb_vdd rb_vsc
+    lassign $pas(XRSC) k w l n
+    lassign [ota_rcol XRSC $w $l $n 1 $xi -2.0] rc_vss rc_scr
+    lassign $pas(XRSLS) k w l n
+    lassign [ota_rcol XRSLS $w $l $n 1 $xi -6.0] rl_vdd rl_slows
+    # XRDG: half in each column, SENSET and REFT at the inner top ends, joined at the inner
+    # bottom ends across the axis
+    lassign $pas(XRDG) k w l n
+    set h [expr {$n / 2}]
+    lassign [ota_rcol XRDG_P $w $l $h -1 $xi -12.0 outer] rd_st rd_b1
+    lassign [ota_rcol XRDG_N $w $l $h 1 $xi -12.0 outer] rd_rt rd_b2
+    lay_hw m1 [lindex $rd_b1 1] [lindex $rd_b1 0] [lindex $rd_b2 0] 0.46
+    # XRSP | XRSN: outputs at the outer top ends, SENSE strap between the inner bottom ends
+    lassign $pas(XRSP) k w l n
+    set y0 [expr {-12.0 - 2.0 * $h}]
+    lassign [ota_rcol XRSP $w $l $n -1 $xi $y0] rs_vop rs_sp
+    lassign [ota_rcol XRSN $w $l $n 1 $xi $y0] rs_vom rs_sn
+    set ysb [lindex $rs_sp 1]
+    lay_hw m1 $ysb [lindex $rs_sp 0] [lindex $rs_sn 0] 0.46
+    # XRSG on the axis under the strap, SENSEG at its lower head
+    lassign $pas(XRSG) k gw gl
+    set rg [lay_rppd XRSG $gw $gl 0 [expr {$ysb - $gl / 2. - 1.5}] 0]
+    set gyt [lindex $rg 0 1]
+    set gyb [lindex $rg 1 1]
+    lay_vw m1 0 $ysb $gyt 0.4
+    # XCSP | XCSN beside XRSG: top plates (SENSE) joined across the axis on TopMetal1 and down to
+    # the strap; bottom plates (outputs) out to the sides on Metal5, Metal4 to the output drops
+    lassign $pas(XCSP) k pw
+    set hp [expr {$pw / 2. + 0.6}]
+    set ycs [expr {$ysb - 1.0 - $hp}]
+    foreach s {-1 1} cs {XCSP XCSN} {
+        set xc [expr {$s * (2.4 + $hp)}]
+        lay_cap $cs $pw 1 1 $xc $ycs
+        set xo [expr {$xc + $s * ($hp + 1.3)}]
+        lay_paint m5 [expr {$xc + $s * ($hp - 0.2)}] [expr {$ycs - 0.85}] $xo [expr {$ycs + 0.85}]
+        lay_via 4 $xo $ycs
+        lay_hw m4 $ycs $xo [expr {$s * 40.5}] 0.4
+        lay_via 3 [expr {$s * 40.5}] $ycs
     }
-    ota_strap $q [ota_odd 10] 18.8 0.6
-    ota_gbar $q t
-}
-# bleeds: drains up on M4 (CASP, CASN to the cascodes' source straps, REFC to the pair's strap)
-foreach {b i} {XMBLP 1 XMBLN 0 XMBLR 1} {
-    set x [ota_sx $b $i]
-    ota_via $x 8.0 2 4 0.2 0.2
-}
-ota_vw metal4 [ota_sx XMBLP 1] 8.0 27.0 0.6
-ota_vw metal4 [ota_sx XMBLN 0] 8.0 27.0 0.6
-ota_vw metal4 [ota_sx XMBLR 1] 8.0 19.0 0.6
-ota_via [ota_sx XMBLR 1] 19.0 3 4 0.4 0.4
+    lay_paint m6 [expr {-(2.4 + $pw / 2. + 0.6 + $pw / 2. - 1.0)}] [expr {$ycs - 0.85}] \
+        [expr {2.4 + $pw / 2. + 0.6 + $pw / 2. - 1.0}] [expr {$ycs + 0.85}]
+    lay_via5 0 $ycs
+    lay_vw m5 0 $ycs $ysb 0.6
+    lay_stack 1 5 0 $ysb
+    # XRSL: half in each column, SENSEG at the left outer top end, SLOWG at the right one, joined
+    # at the inner bottom ends across the axis
+    lassign $pas(XRSL) k w l n
+    set h [expr {$n / 2}]
+    set yd0 [expr {$ycs - $hp - 2.0}]
+    lassign [ota_rcol XRSL_P $w $l $h -1 $xi $yd0] rl_sg rl_b1
+    lassign [ota_rcol XRSL_N $w $l $h 1 $xi $yd0] rl_slg rl_b2
+    lay_hw m1 [lindex $rl_b1 1] [lindex $rl_b1 0] [lindex $rl_b2 0] 0.46
+    set ::ota_ybot [expr {[lindex $rl_b1 1] - 1.0}]
 
-# R3 cascodes
-ota_strap XMCP [ota_even 16] 27.0 0.6
-ota_strap XMCN [ota_even 16] 27.0 0.6
-ota_hw metal3 27.0 [ota_sx XMBLP 1] [ota_sx XMCP 16] 0.6
-ota_hw metal3 27.0 [ota_sx XMCN 0] [ota_sx XMBLN 0] 0.6
-ota_via [ota_sx XMBLP 1] 27.0 3 4 0.4 0.4
-ota_via [ota_sx XMBLN 0] 27.0 3 4 0.4 0.4
-foreach x {-21.4 -11.5 -6.2} {
-    ota_vw metal4 $x 15.0 27.0 0.6
-    ota_via $x 15.0 3 4 0.4 0.4
-    ota_via $x 27.0 3 4 0.4 0.4
-    ota_vw metal4 [expr {-$x}] 17.0 27.0 0.6
-    ota_via [expr {-$x}] 17.0 3 4 0.4 0.4
-    ota_via [expr {-$x}] 27.0 3 4 0.4 0.4
-}
-ota_strap XMCP [ota_odd 16] 32.2 0.6
-ota_strap XMCN [ota_odd 16] 32.2 0.6
-ota_gbar XMCP b
-ota_gbar XMCN b
-ota_gbar XMRC b
-# XMRC: sources REFC (from the pair's REFC strap), drain GATE
-ota_strap XMRC {0 2} 27.0 0.6
-ota_vw metal4 -1.0 19.0 27.0 0.6
-ota_via -1.0 19.0 3 4 0.4 0.4
-ota_via -1.0 27.0 3 4 0.4 0.4
-ota_strap XMRC {1} 31.0 0.6
-ota_hw metal3 31.0 [ota_sx XMRC 1] 2.0 0.6
-
-# BOOSTP / BOOSTN: booster drain up to the cascode gates and on to the booster loads (R4)
-foreach {g c l sg sl fc} {XMGP XMCP XMGLP 1 1 0 XMGN XMCN XMGLN 0 0 15} {
-    set x [ota_sx $g $sg]
-    ota_via $x 13.8 2 4 0.2 0.2
-    ota_pad metal3 $x 13.8
-    ota_vw metal4 $x 13.8 [ota_gy $c b] 0.6
-    ota_via $x [ota_gy $c b] 3 4 0.4 0.4
-    set xl [ota_sx $l $sl]
-    ota_hw metal3 [ota_gy $c b] $x $xl 0.3
-    ota_gvia $c $fc b
-    ota_via $xl [ota_gy $c b] 3 4 0.4 0.4
-    ota_vw metal4 $xl [ota_gy $c b] [expr {[ota_bot $l] + 0.25}] 0.6
-    ota_via $xl [expr {[ota_bot $l] + 0.25}] 2 4 0.2 0.2
-}
-# BOOSTR: XMGR drain to the XMRC gate and the load XMGLR
-set x [ota_sx XMGR 0]
-ota_via $x 13.8 2 4 0.2 0.2
-ota_pad metal3 $x 13.8
-ota_vw metal4 $x 13.8 24.5 0.6
-ota_via $x 24.5 3 4 0.4 0.4
-set xl [ota_sx XMGLR 0]
-ota_hw metal3 24.5 [ota_gx XMRC 1] $x 0.3
-ota_vw metal3 [ota_gx XMRC 1] 24.5 [ota_gy XMRC b] 0.3
-ota_gvia XMRC 1 b
-ota_via $xl 24.5 3 4 0.4 0.4
-ota_vw metal4 $xl 24.5 [expr {[ota_bot XMGLR] + 0.25}] 0.6
-ota_via $xl [expr {[ota_bot XMGLR] + 0.25}] 2 4 0.2 0.2
-
-
-# ---------------------------------------------------------------- wiring, R4 .. R7
-# R4: pMOS cascodes. FIRSTP/FIRSTN drains up from the nMOS cascodes, LOADP/LOADN sources
-ota_gbar XMPCP b
-ota_gbar XMPGC b
-ota_gbar XMPCN b
-set y [ota_gy XMPCP b]
-ota_paint metal1 [expr {[ota_sx XMPCP 0] - 0.6}] [expr {$y - 0.105}] [expr {[ota_sx XMPCN 16] + 0.6}] [expr {$y + 0.105}]
-foreach {c n xs} {XMCP XMPCP {-20.0 -14.22 -8.5} XMCN XMPCN {20.0 14.22 8.5}} {
-    ota_strap $n [ota_odd 16] 41.0 0.6
-    ota_strap $n [ota_even 16] 45.2 0.6
-    foreach x $xs {
-        ota_vw metal4 $x 32.2 41.0 0.6
-        ota_via $x 32.2 3 4 0.4 0.4
-        ota_via $x 41.0 3 4 0.4 0.4
+    # resistor ends to their drops: Via1 on the head, a Metal2 stub to the drop
+    foreach {net hd} [list VDD $rb_vdd VSC $rb_vsc SCR $rc_scr VDD $rl_vdd SLOWS $rl_slows \
+            SENSET $rd_st REFT $rd_rt VOP $rs_vop VOM $rs_vom SENSEG $rl_sg SLOWG $rl_slg] {
+        lassign $hd hx hy
+        lay_via 1 $hx $hy
+        lay_tap $net $hx $hy
     }
-}
-# XMPGC: sources LOADREF, drain GATE (to the GATE spine at x = 2)
-ota_strap XMPGC {0 2} 45.2 0.6
-ota_strap XMPGC {1} 41.0 0.6
-ota_hw metal3 41.0 [ota_sx XMPGC 1] 2.0 0.6
-# XMPD: VPC diode, gate on top; its source and the booster loads' sources down to the VDD tap
-ota_gvia XMPD 0 t
-ota_vias XMPD {1} 39.6
-ota_paint metal3 [expr {[ota_gx XMPD 0] - 0.2}] 39.45 [expr {[ota_sx XMPD 1] + 0.15}] [expr {[ota_gy XMPD t] + 0.15}]
-ota_via -3.0 $y 1 3
-ota_hw metal3 39.6 [ota_sx XMPD 1] -3.0 0.3
-ota_vw metal3 -3.0 $y 39.6 0.3
-foreach {d i} {XMPD 0 XMGLP 0 XMGLR 1 XMGLN 1} {
-    ota_sdrop $d [list $i] 36.6
-    ota_via [ota_sx $d $i] 36.8 1 2
-}
-# VDD tap strip to the VDD rail at both ends
-foreach x {-32.2 32.2} {
-    ota_vw metal2 $x 36.8 54.5 0.4
-    ota_via $x 36.8 1 2 0.2 0.2
-}
-# VPC from XMBP (R7) down the right side to the cascode gate bar
-set xv [expr {[ota_sx XMPCN 16] + 0.6}]
-ota_via $xv $y 1 3
-ota_vw metal3 $xv 38.3 $y 0.3
-set xb [ota_sx XMBP 0]
-ota_hw metal3 38.3 $xv $xb 0.3
-ota_via $xb 38.3 3 4 0.4 0.4
-ota_vw metal4 $xb 38.3 68.25 0.6
-ota_via $xb 68.25 2 4 0.2 0.2
-foreach {d i} {XMGLP 1 XMGLN 0 XMGLR 0} { ota_sext $d $i -0.3 }
-# booster loads' gates: BOOSTB on Metal5 across R4
-set yg [ota_gy XMGLP t]
-foreach d {XMGLP XMGLR XMGLN} {
-    ota_gvia $d 0 t
-    ota_via [ota_gx $d 0] $yg 3 5 0.4 0.4
-}
-ota_hw metal5 $yg [ota_gx XMGLP 0] [ota_gx XMGLN 0] 0.6
-ota_via -1.5 $yg 4 5 0.4 0.4
-ota_vw metal4 -1.5 $yg 64.85 0.6
+    lay_via 1 0 $gyb
+    lay_tap SENSEG 0 $gyb
+    # XRSC's VSS end straight up to the ring
+    lassign $rc_vss hx hy
+    lay_vw m1 $hx [expr {$hy - 0.2}] 0.3 0.29
 
-# R5: loads and output pMOS; sources up to the VDD rail
-ota_sdrop XMLP [ota_even 16] 54.5
-ota_sdrop XMLN [ota_even 16] 54.5
-ota_sdrop XMPG {0 2} 54.5
-ota_sdrop XMOP [ota_even 6] 54.5
-ota_sdrop XMON [ota_even 6] 54.5
-foreach {n l xs} {XMPCP XMLP {-20.0 -14.22 -8.5} XMPCN XMLN {20.0 14.22 8.5}} {
-    ota_strap $l [ota_odd 16] 49.6 0.6
-    foreach x $xs {
-        ota_vw metal4 $x 45.2 49.6 0.6
-        ota_via $x 45.2 3 4 0.4 0.4
-        ota_via $x 49.6 3 4 0.4 0.4
+    # ---- Miller branches over the pMOS rows: XRZ lying under its capacitor block of 2 x 2
+    # units (as in layout_a2.tcl)
+    lassign $pas(XCMP) k cw cl cu
+    if {$cu ne "2x2" || $cw != $cl} { error "ota: the Miller capacitor is drawn as 2 x 2 square units" }
+    lassign $pas(XRZP) k zw zl
+    set yz [expr {$ota_nwt + 2.5}]
+    foreach s {-1 1} rz {XRZP XRZN} cc {XCMP XCMN} {
+        set ytab [lay_miller $rz $cc $s $zw $zl $cw $yz 14.0 [expr {$s * 40.5}]]
     }
-}
-# GATE bar over the loads and XMPG, reached from the GATE spine
-ota_gbar XMLP b
-ota_gbar XMPG b
-ota_gbar XMLN b
-set y [ota_gy XMLP b]
-ota_paint metal1 [ota_gx XMLP 0] [expr {$y - 0.105}] [ota_gx XMLN 15] [expr {$y + 0.105}]
-ota_via 2.0 $y 1 4
-# LOADREF
-ota_strap XMPG {1} 49.6 0.6
-ota_hw metal3 49.6 [ota_sx XMPG 1] 0.88 0.6
-ota_vw metal4 0.88 45.2 49.6 0.6
-ota_via 0.88 45.2 3 4 0.4 0.4
-ota_via 0.88 49.6 3 4 0.4 0.4
-# GATE spine: XMRC (R3), XMPGC (R4), the load bar (R5), R6 and R7
-ota_vw metal4 2.0 31.0 71.5 0.4
-foreach yy {31.0 41.0 62.9 67.5 71.5} { ota_via 2.0 $yy 3 4 0.4 0.4 }
-# output pMOS: FIRSTP/FIRSTN on the gates from the cascode drain strap, VOP/VOM drain straps
-foreach {o n s} {XMOP XMPCP -1 XMON XMPCN 1} {
-    ota_gbar $o b
-    set yo [ota_gy $o b]
-    if {$s < 0} { set xe [expr {[ota_sx $o 6] + 0.6}]; set xf [ota_sx $n 0] } else { set xe [expr {[ota_sx $o 0] - 0.6}]; set xf [ota_sx $n 16] }
-    set x0 [expr {$s < 0 ? [ota_gx $o 0] - 0.19 : [ota_gx $o 5] + 0.19}]
-    ota_paint metal1 $x0 [expr {$yo - 0.105}] $xe [expr {$yo + 0.105}]
-    ota_via $xe $yo 1 3
-    ota_hw metal3 41.0 $xf $xe 0.6
-    ota_vw metal3 $xe 41.0 $yo 0.3
-    ota_strap $o [ota_odd 6] 47.0 0.6
-}
+    # XCSL above them: top plates (SLOWO) by the bar below, down to SLOWO's drop; bottom plates
+    # (VDD) by a tab above, Metal4 to VDD's right drop
+    lassign $pas(XCSL) k lw
+    set ly [expr {$lw + 1.8}]
+    set ycl [expr {$ytab + 1.0 + 3.0 + $ly}]
+    set ylt [lay_capblock XCSL $lw 0 $ycl 42.6]
+    set ysl [expr {$ycl - $ly - 1.8}]
+    set xslo 9.39
+    lay_stack 3 5 $xslo $ysl
+    lay_via5 $xslo $ysl
+    set ::ota_ytop [expr {$ylt + 1.0}]
 
-# R6: sources down to the VDD rail
-ota_sdrop XMSLD {0} 54.5
-ota_sdrop XMSLM {0} 54.5
-ota_sdrop XMGD  {0} 54.5
-ota_sdrop XMPM  {1} 54.5
-ota_sdrop XMPR  {1} 54.5
-# SLOWD: XMSLD diode, the mirror's gate bar, up to XMSLA's drain
-ota_gbar XMSLD t
-ota_gbar XMSLM t
-set y [ota_gy XMSLD t]
-ota_paint metal1 [ota_gx XMSLD 0] [expr {$y - 0.105}] [ota_gx XMSLM 0] [expr {$y + 0.105}]
-ota_via -18.6 $y 2 3
-ota_vias XMSLD {1} 61.5
-ota_paint metal3 -18.8 61.35 [expr {[ota_sx XMSLD 1] + 0.2}] [expr {$y + 0.15}]
-ota_via -18.3 61.8 3 4 0.4 0.4
-ota_vw metal4 -18.3 61.8 74.5 0.6
-# BOOSTB diode XMGD
-ota_gvia XMGD 0 t
-ota_vias XMGD {1} 61.0
-ota_paint metal3 -1.7 60.85 [expr {[ota_sx XMGD 1] + 0.2}] [expr {[ota_gy XMGD t] + 0.15}]
-ota_via -1.5 [ota_gy XMGD t] 3 4 0.4 0.4
-# REFD: XMPR diode and XMPM's gate
-ota_gbar XMPM t
-ota_gbar XMPR t
-set y [ota_gy XMPM t]
-ota_paint metal1 [expr {[ota_gx XMPM 0] - 0.19}] [expr {$y - 0.105}] [expr {[ota_gx XMPR 0] + 0.19}] [expr {$y + 0.105}]
-ota_via 9.82 $y 1 4
-ota_vias XMPR {0} 61.0
-ota_hw metal3 61.0 9.82 [ota_sx XMPR 0] 0.3
-ota_vw metal3 9.82 61.0 $y 0.3
-ota_vw metal4 9.82 $y 64.2 0.4
-ota_via 9.82 64.2 3 4 0.4 0.4
-# GATE from XMPM and XMSLS drains to the GATE track
-foreach {d i yv} {XMPM 0 60.0 XMSLS 1 60.5} {
-    set x [ota_sx $d $i]
-    ota_via $x $yv 2 4 0.2 0.2
-    ota_vw metal4 $x $yv 62.9 0.4
-    ota_via $x 62.9 3 4 0.4 0.4
-}
-# XMSLS: gate SLOWO, source SLOWS
-ota_gvia XMSLS 0 t
-ota_via [ota_gx XMSLS 0] [ota_gy XMSLS t] 3 4 0.4 0.4
-ota_vw metal4 [ota_gx XMSLS 0] [ota_gy XMSLS t] 74.5 0.4
-# SLOWO from the mirror XMSLM
-set x [ota_sx XMSLM 1]
-ota_via $x 61.5 2 4 0.2 0.2
-ota_vw metal4 $x 61.5 63.55 0.4
-ota_via $x 63.55 3 4 0.4 0.4
-ota_via [ota_gx XMSLS 0] 63.55 3 4 0.4 0.4
+    # ---- supplies: VDD taps on the nSD ring's lower edge for the resistors' VDD drops
+    foreach x {-42.6 42.6} {
+        lay_via 1 $x $ynr
+        lay_tap VDD $x $ynr
+    }
 
-# channel tracks between R6 and R7 (Metal3)
-ota_hw metal3 62.9 2.0 [ota_sx XMSLS 1] 0.3
-ota_hw metal3 63.55 [ota_sx XMSLM 1] [ota_gx XMSLS 0] 0.3
-ota_hw metal3 64.2 3.0 9.82 0.3
-ota_hw metal3 64.85 -1.5 [ota_sx XMGS 0] 0.3
-ota_hw metal3 65.5 [ota_gx XMSLT 0] [ota_gx XMBP 0] 0.3
-ota_via -1.5 64.85 3 4 0.4 0.4
+    # ---- drops (Metal3), x chosen clear of one another (lay_tracks checks)
+    foreach s {-1 1} p {P N} {
+        set vo [expr {$s > 0 ? "VOM" : "VOP"}]
+        lay_drop $vo [expr {$s * 40.5}] [list $ycs $ytab]
+        lay_drop SINK$p [expr {$s * 30.0}]
+        lay_drop CAS$p [expr {$s * 26.0}]
+        lay_drop BOOST$p [expr {$s * 28.78}]
+        lay_drop FIRST$p [expr {$s * 14.0}] [list $yz]
+        lay_drop LOAD$p [expr {$s * 11.0}]
+        lay_drop TAIL [expr {$s * 7.5}]
+    }
+    lay_drop VDD -42.6
+    lay_drop VDD 42.6 [list $ylt]
+    lay_drop SLOWS 41.8
+    lay_drop IBN -34.5
+    lay_drop VIP -11.0
+    lay_drop VIM 11.0
+    lay_drop VSC -7.5
+    lay_drop SENSET [lay_x XMCS]
+    lay_drop REFT [lay_x XMCR]
+    lay_drop SCR [lay_sx XMSD 1]
+    lay_drop SENSEG -12.0
+    lay_drop SLOWG 12.0
+    lay_drop SLOWT -13.0
+    lay_drop SLOWD -16.39
+    set yP2 [dict get $lay_rows(P2) ytop]
+    lay_drop GATE [lay_sx XMCS 2] {} -1e9 1e9 [list [lay_g [expr {$yP2 - 0.9}]]]
+    lay_drop GATE [lay_sx XMPM 1] {} [expr {$yP2 - 1}] [expr {$yP2 + 2}]
+    lay_drop REFC 1.5
+    lay_drop BOOSTR 2.72
+    lay_drop REFD [lay_sx XMCR 2]
+    lay_drop LOADREF [lay_sx XMPG 2]
+    lay_drop VPC [lay_sx XMBP 1]
+    lay_drop BOOSTB [lay_sx XMGS 0]
+    set yP3 [dict get $lay_rows(P3) ytop]
+    lay_drop SLOWO [lay_sx XMSLM 1] {} [expr {$yP3 - 1}] [expr {$yP3 + 1}]
+    lay_drop SLOWO $xslo [list $ysl] -1e9 1e9 [list [lay_g [expr {$yP3 - 0.47}]]]
+    lay_tracks 0.4
 
-# R7
-foreach {d i} {XMCTS 0 XMCTR 1 XMSLT 0 XMSLK 1 XMGS 1 XMBP 1} { ota_sdrop $d [list $i] 79.0 }
-# IBN: pads down to the IBN track
-ota_gbar XMSLK b
-ota_gbar XMGS b
-ota_gbar XMBP b
-ota_gbar XMCTS b
-ota_gbar XMCTR b
-ota_gbar XMSLT b
-set y [ota_gy XMSLK b]
-ota_paint metal1 [ota_gx XMSLK 0] [expr {$y - 0.105}] [ota_gx XMBP 0] [expr {$y + 0.105}]
-foreach d {XMCTS XMCTR XMSLT XMSLK} {
-    ota_gvia $d 0 b
-    ota_vw metal3 [ota_gx $d 0] 65.5 $y 0.3
-}
-# IBN up from XMB (R1)
-ota_via [ota_gx XMB 0] [ota_gy XMB t] 3 4 0.4 0.4
-ota_vw metal4 [ota_gx XMB 0] [ota_gy XMB t] 65.5 0.4
-ota_via [ota_gx XMB 0] 65.5 3 4 0.4 0.4
-# SENSET and REFT
-ota_strap XMCTS {1} 68.5 0.6
-ota_strap XMCS {0 2} 68.5 0.6
-ota_hw metal3 68.5 [ota_sx XMCTS 1] [ota_sx XMCS 0] 0.6
-ota_strap XMCR {0 2} 68.5 0.6
-ota_strap XMCTR {0} 68.5 0.6
-ota_hw metal3 68.5 [ota_sx XMCR 2] [ota_sx XMCTR 0] 0.6
-# GATE: XMCS drain and XMSLK drain
-ota_strap XMCS {1} 71.5 0.6
-ota_hw metal3 71.5 [ota_sx XMCS 1] 2.0 0.6
-ota_vias XMSLK {0} 67.5
-ota_hw metal3 67.5 [ota_sx XMSLK 0] 2.0 0.3
-# REFD: XMCR drain
-ota_vw metal4 3.0 64.2 73.0 0.4
-ota_via 3.0 64.2 3 4 0.4 0.4
-ota_via 3.0 73.0 2 4 0.2 0.2
-# BOOSTB: XMGS drain down to its track
-set x [ota_sx XMGS 0]
-ota_via $x 68.25 2 4 0.2 0.2
-ota_vw metal4 $x 64.85 68.25 0.4
-ota_via $x 64.85 3 4 0.4 0.4
-# SLOWT
-ota_strap XMSLA {0 2} 70.0 0.6
-ota_strap XMSLB {0 2} 70.0 0.6
-ota_hw metal3 70.0 [ota_sx XMSLT 1] [ota_sx XMSLB 2] 0.6
-ota_vias XMSLT {1} 67.5
-ota_vw metal3 [ota_sx XMSLT 1] 67.5 70.0 0.3
-# SLOWD and SLOWO drains
-ota_strap XMSLA {1} 74.5 0.6
-ota_hw metal3 74.5 -18.3 [ota_sx XMSLA 1] 0.6
-ota_via -18.3 74.5 3 4 0.4 0.4
-ota_strap XMSLB {1} 74.5 0.6
-ota_hw metal3 74.5 [ota_gx XMSLS 0] [ota_sx XMSLB 1] 0.6
-ota_via [ota_gx XMSLS 0] 74.5 3 4 0.4 0.4
-# gates going up: SENSEG (XMCS), VCM (XMCR, XMSLB), SLOWG (XMSLA)
-ota_gbar XMCS b
-ota_gbar XMCR b
-ota_gbar XMSLA b
-ota_gbar XMSLB b
-foreach {d f} {XMCS 0 XMCR 1 XMSLA 1 XMSLB 0} {
-    set x [ota_gx $d $f]; set y [ota_gy $d b]
-    ota_via $x $y 2 4 0.2 0.2
-    ota_vw metal4 $x $y 81.0 0.4
+    # ---- EXTBlock over every rppd
+    property MASKHINTS_EXTBLOCK {*}$lay_hints
+
+    # ---- labels: ports in the schematic's order, then the nets a bench probes
+    set yN2a [dict get $lay_rows(N2a) ytop]
+    set yN4 [dict get $lay_rows(N4) ytop]
+    set i 0
+    foreach {net layer x y} [list \
+        VDD m1 0 [expr {$ota_nwt - 0.6}] \
+        VSS m1 0 0.3 \
+        VIP m2 [lay_x XMRP_N2a_8] [expr {$yN2a + 0.6}] \
+        VIM m2 [lay_x XMRP_N2a_8] [expr {$yN2a + 1.4}] \
+        VOP m3 -40.5 [expr {$yN4 - 0.9}] \
+        VOM m3 40.5 [expr {$yN4 - 0.9}] \
+        VCM m2 [lay_x XMCR] [expr {$yN4 + 2.2}] \
+        IBN m2 [lay_x XMCTS] [expr {$yN4 + 3.8}]] {
+        lay_label $net $layer $x $y [incr i]
+    }
+    set yN3 [dict get $lay_rows(N3) ytop]
+    set yP1 [dict get $lay_rows(P1) ytop]
+    set yP2 [dict get $lay_rows(P2) ytop]
+    lay_label GATE m2 0 [expr {$yP2 + 1.4}]
+    lay_label SENSE m1 0 $ysb
+    lay_label SENSEG m2 [lay_x XMCS] [expr {$yN4 + 1.4}]
+    lay_label BOOSTP m2 [lay_x XMCP] [expr {$yN3 + 0.6}]
+    lay_label CASP m2 [lay_sx XMCP 1] [expr {$yN3 - 2.5}]
+    lay_label FIRSTP m2 [lay_sx XMCP 0] [expr {$yN3 - 0.9}]
+    lay_label LOADP m2 [lay_sx XMPCP 1] [expr {$yP1 - 2.5}]
+    lay_label REFC m2 [lay_x XMRC] [expr {$yN3 - 2.5}]
+    lay_label TAIL m2 [lay_sx XMGR 0] [expr {$yN3 - 4.1}]
+    lay_label VPC m1 0 [expr {$yP1 + 0.1}]
+
+    lay_end $saveunits
 }
 
-
-# ---------------------------------------------------------------- passives and their wiring
-set ota_ext {}
-# lower left: VSC bias resistors
-ota_rarr XRSC -67.0 10.54
-ota_rarr XRSB -59.0 13.0
-ota_rserp XRSC
-ota_rserp XRSB
-ota_paint metal2 -69.0 0.0 -50.0 2.0
-ota_rterm XRSC 0 b
-ota_paint metal2 [expr {[ota_rx XRSC 0] - 0.18}] 1.0 [expr {[ota_rx XRSC 0] + 0.18}] [ota_ry XRSC b]
-ota_rterm XRSC 3 b
-ota_rterm XRSB 0 b
-ota_rterm XRSB 9 b
-# VDD to XRSB down the left VDD spine; VSC and SCR up on Metal4 and across on Metal3
-foreach x {-49.5 49.5} {
-    ota_paint metal2 [expr {$x < 0 ? $x - 0.3 : 32.6}] 53.5 [expr {$x < 0 ? -32.6 : $x + 0.3}] 55.5
-    ota_via $x 54.5 2 4 0.4 0.4
+ota_build
+# Run alone, as Magic's own command-line script: leave Magic when done (sourced, stay).
+if {[info exists ::argv] && [file tail [lindex $::argv end]] eq [file tail [info script]]} {
+    quit -noprompt
 }
-ota_vw metal4 -49.5 [ota_ry XRSB b] 54.5 0.6
-ota_hw metal3 [ota_ry XRSB b] [ota_rx XRSB 9] -49.5 0.4
-ota_via -49.5 [ota_ry XRSB b] 3 4 0.4 0.4
-foreach {x yl} [list [ota_rx XRSC 3] 23.8 [ota_rx XRSB 0] 23.0] {
-    ota_via $x [ota_ry XRSB b] 3 4 0.4 0.4
-    ota_vw metal4 $x [ota_ry XRSB b] $yl 0.4
-    ota_via $x $yl 3 4 0.4 0.4
-}
-# SCR to the source of XMSD
-set x [ota_sx XMSD 0]
-ota_hw metal3 23.8 [ota_rx XRSC 3] $x 0.3
-ota_vw metal3 $x 23.8 26.3 0.3
-ota_vias XMSD {0} 26.3
-# VSC: XMSD diode, XMQP/XMQN gates (Metal5 across the core), XRSB
-ota_hw metal3 23.0 [ota_rx XRSB 0] -34.29 0.3
-ota_gvia XMSD 0 t
-ota_vias XMSD {1} 27.5
-ota_paint metal3 [expr {[ota_gx XMSD 0] - 0.15}] 27.35 -34.14 27.65
-ota_vw metal3 [ota_gx XMSD 0] 27.5 [ota_gy XMSD t] 0.3
-foreach q {XMQP XMQN} {
-    set f [expr {$q eq "XMQP" ? 9 : 0}]
-    set x [ota_gx $q $f]
-    ota_gvia $q $f t
-    ota_vw metal3 $x [ota_gy $q t] 27.5 0.3
-    ota_via $x 24.0 3 5 0.4 0.4
-}
-ota_hw metal5 24.0 [ota_gx XMQP 9] [ota_gx XMQN 0] 0.6
-
-# VOP / VOM: the output straps joined on Metal4 beside the core, out to the Miller and sense networks
-foreach {s q o} {-1 XMQP XMOP 1 XMQN XMON} {
-    set xv [expr {$s * 33.0}]
-    ota_hw metal3 18.8 [expr {$s < 0 ? [ota_sx $q 9] : [ota_sx $q 1]}] $xv 0.6
-    ota_hw metal3 47.0 [expr {$s < 0 ? [ota_sx $o 1] : [ota_sx $o 5]}] $xv 0.6
-    ota_vw metal4 $xv 18.8 65.0 0.6
-    foreach yy {18.8 47.0 65.0} { ota_via $xv $yy 3 4 0.4 0.4 }
-}
-# Miller branches: XRZP/XRZN from FIRSTP/FIRSTN to the top plates (ZEROP/ZERON)
-foreach {s rz cm rs cs} {-1 XRZP XCMP XRSP XCSP 1 XRZN XCMN XRSN XCSN} {
-    ota_rarr $rz [expr {$s * 46.0}] 46.0
-    ota_carr $cm [expr {$s * 72.0}] 44.0
-    ota_carr $cs [expr {$s * 76.0}] 73.0
-    ota_rarr $rs [expr {$s * 63.5}] 90.75
-    lassign $ota_c($cm) cx cy ce ct
-    # FIRSTP/FIRSTN
-    ota_hw metal3 41.0 [expr {$s * 24.26}] [expr {$s * 46.0}] 0.6
-    ota_rterm $rz 0 b
-    ota_vw metal3 [expr {$s * 46.0}] 41.0 [ota_ry $rz b] 0.4
-    # ZEROP/ZERON: resistor top, Metal4 up, Metal5 across to the top plate
-    ota_rterm $rz 0 t
-    ota_via [expr {$s * 46.0}] [ota_ry $rz t] 3 4 0.4 0.4
-    lassign [ota_ctop $cm [expr {-$s * $ct}] t] xz yz
-    ota_vw metal4 [expr {$s * 46.0}] [ota_ry $rz t] $yz 0.6
-    ota_via [expr {$s * 46.0}] $yz 4 5 0.4 0.4
-    ota_hw metal5 $yz $xz [expr {$s * 46.0}] 1.0
-    # VOP/VOM: bottom plates, the sense resistor's lower end, along Metal3 at 65
-    lassign [ota_cbot $cm [expr {$s * $ct}] t] xb yb
-    ota_via $xb 65.0 3 4 0.4 0.4
-    ota_vw metal4 $xb $yb 65.0 0.62
-    lassign [ota_cbot $cs 0.0 b] xs ys
-    ota_vw metal4 $xs $ys 65.0 0.62
-    ota_via $xs 65.0 3 4 0.4 0.4
-    ota_hw metal3 65.0 $xb [expr {$s * 33.0}] 0.6
-    ota_rserp $rs
-    set k0 [expr {$s < 0 ? 0 : 8}]; set k1 [expr {$s < 0 ? 8 : 0}]
-    ota_rterm $rs $k0 b
-    ota_vw metal3 [ota_rx $rs $k0] 65.0 [ota_ry $rs b] 0.3
-    # SENSE: the resistor's top end and the sense capacitor's top plate, to the SENSE line
-    ota_rterm $rs $k1 t
-    ota_vw metal3 [ota_rx $rs $k1] [ota_ry $rs t] 114.0 0.3
-    lassign [ota_ctop $cs 0.0 t] xt yt
-    ota_vw metal4 $xt $yt 114.0 0.62
-    ota_via $xt 114.0 3 4 0.4 0.4
-}
-ota_hw metal3 114.0 -76.0 76.0 0.6
-
-# top block: slow-path resistor, gate resistor, CMFB degeneration, slow source resistor, slow cap
-ota_rarr XRSL  -27.0 102.5
-ota_rarr XRSG   -0.5 86.6
-ota_rarr XRDGA   5.0 102.5
-ota_rarr XRDGB  10.94 102.5
-ota_rarr XRSLS  14.0 97.59
-ota_carr XCSL   37.0 104.5
-ota_rserp XRSL
-ota_rserp XRDGA
-ota_rserp XRDGB
-ota_rjoin XRDGA 5 XRDGB 0 b
-ota_rserp XRSLS
-# SLOWG and SENSEG along Metal3 at 81.5
-ota_rterm XRSL 0 b
-ota_rterm XRSL 49 b
-ota_rterm XRSG 0 b
-ota_rterm XRSG 0 t
-ota_hw metal3 81.5 [ota_rx XRSL 0] [ota_gx XMSLA 1] 0.3
-ota_vw metal3 [ota_rx XRSL 0] 81.5 [ota_ry XRSL b] 0.3
-ota_via [ota_gx XMSLA 1] 81.5 3 4 0.4 0.4
-ota_hw metal3 81.5 [ota_gx XMCS 0] [ota_rx XRSG 0] 0.3
-ota_vw metal3 [ota_rx XRSL 49] 81.5 [ota_ry XRSL b] 0.3
-ota_vw metal3 [ota_rx XRSG 0] 81.5 [ota_ry XRSG b] 0.3
-ota_via [ota_gx XMCS 0] 81.5 3 4 0.4 0.4
-# SENSE: XRSG top up to the SENSE line
-ota_via [ota_rx XRSG 0] [ota_ry XRSG t] 3 4 0.4 0.4
-ota_vw metal4 [ota_rx XRSG 0] [ota_ry XRSG t] 114.0 0.6
-ota_via [ota_rx XRSG 0] 114.0 3 4 0.4 0.4
-# SENSET and REFT to XRDG
-ota_rterm XRDGA 0 b
-ota_rterm XRDGB 1 b
-ota_via -1.5 68.5 3 4 0.4 0.4
-ota_vw metal4 -1.5 68.5 83.5 0.4
-ota_via -1.5 83.5 3 4 0.4 0.4
-ota_hw metal3 83.5 -1.5 [ota_rx XRDGA 0] 0.3
-ota_vw metal3 [ota_rx XRDGA 0] [ota_ry XRDGA b] 83.5 0.3
-ota_via 6.0 68.5 3 4 0.4 0.4
-ota_vw metal4 6.0 68.5 81.5 0.4
-ota_via 6.0 81.5 3 4 0.4 0.4
-ota_hw metal3 81.5 6.0 [ota_rx XRDGB 1] 0.3
-ota_vw metal3 [ota_rx XRDGB 1] 81.5 [ota_ry XRDGB b] 0.3
-# VCM: XMCR and XMSLB gates joined above rail B
-ota_hw metal3 80.5 [ota_gx XMCR 1] [ota_gx XMSLB 0] 0.3
-ota_via [ota_gx XMCR 1] 80.5 3 4 0.4 0.4
-ota_via [ota_gx XMSLB 0] 80.5 3 4 0.4 0.4
-# SLOWS: XMSLS source up to XRSLS; XRSLS's other end and XCSL's bottom plate to the right VDD spine
-set x [ota_sx XMSLS 0]
-ota_via $x 60.5 2 4 0.2 0.2
-ota_vw metal4 $x 60.5 81.5 0.4
-ota_via $x 81.5 3 4 0.4 0.4
-ota_rterm XRSLS 0 b
-ota_rterm XRSLS 1 b
-ota_hw metal3 81.5 $x [ota_rx XRSLS 0] 0.3
-ota_vw metal3 [ota_rx XRSLS 0] 81.5 [ota_ry XRSLS b] 0.3
-ota_hw metal3 81.5 [ota_rx XRSLS 1] 49.5 0.3
-ota_vw metal3 [ota_rx XRSLS 1] 81.5 [ota_ry XRSLS b] 0.3
-ota_vw metal4 49.5 54.5 81.5 0.6
-ota_via 49.5 81.5 3 4 0.4 0.4
-lassign $ota_c(XCSL) cx cy ce ct
-lassign [ota_cbot XCSL $ct b] xb yb
-ota_hw metal5 $yb $xb 49.5 1.0
-ota_via 49.5 $yb 4 5 0.4 0.4
-# SLOWO: XCSL's top plate over Metal5 to the slow mirror's output (Metal4 at XMSLS's gate)
-lassign [ota_ctop XCSL [expr {-$ct}] b] xt yt
-set x [ota_gx XMSLS 0]
-ota_hw metal5 $yt $xt $x 1.0
-ota_via $x $yt 4 5 0.4 0.4
-ota_vw metal4 $x 74.5 $yt 0.4
-
-# EXTBlock over every rppd array, written by Magic as a mask hint of the top cell
-set ota_h {}
-foreach v $ota_ext { lappend ota_h [expr {round($v * 200.0)}] }
-property MASKHINTS_EXTBLOCK [join $ota_h]
-
-# ---------------------------------------------------------------- labels
-ota_label VDD metal2 0.0 54.5 1
-ota_label VSS metal2 0.0 1.0 2
-ota_label VIP metal3 0.0 [ota_gy PAIR t] 3
-ota_label VIM metal3 0.0 [ota_gy PAIR b] 4
-ota_label VOP metal3 -40.5 18.8 5
-ota_label VOM metal3 40.5 18.8 6
-ota_label VCM metal4 [ota_gx XMCR 1] 80.5 7
-ota_label IBN metal3 [ota_gx XMB 0] [ota_gy XMB t] 8
-ota_label SENSE metal3 0.0 114.0
-ota_label SENSEG metal3 -2.0 81.5
-ota_label GATE metal4 2.0 50.0
-
-# ---------------------------------------------------------------- write
-select top cell
-puts "ota: bbox [box values]"
-file mkdir build/gds
-gds write build/gds/amidcoc_ota.gds
-units {*}$ota_units

@@ -98,7 +98,7 @@ nearly all of it in the stage's `signoff run`; it failed there on the two items 
 | Cell | File | Contents |
 |---|---|---|
 | amidcoc | `cells/amidcoc.spice` | instances only |
-| amidcoc_ota | `cells/amidcoc_ota.spice` | two-stage fully differential Miller OTA with continuous-time CMFB; layout script `scripts/layout_ota.tcl` in progress (devices placed, not wired) |
+| amidcoc_ota | `cells/amidcoc_ota.spice` | two-stage fully differential Miller OTA with continuous-time CMFB; drawn by `scripts/layout_ota.tcl`, 93.6 x 295.9 um (27,681 um2) |
 | amidcoc_dcoc_amp | `cells/amidcoc_dcoc_amp.spice` | A2, fully differential two-stage Miller amplifier with CMFB; drawn by `scripts/layout_a2.tcl`, 88.7 x 181.8 um (16,136 um2) |
 | amidcoc_c0 | `cells/amidcoc_c0.spice` | the two 5 pF C0 capacitors, eight 20.33 um units a side in a common-centroid 4 x 4 core with a dummy ring; drawn by `scripts/layout_c0.tcl`, 146.9 x 146.9 um (21,574 um2) |
 | amidcoc_gain_network | `cells/amidcoc_gain_network.spice` | the 32 kOhm rppd strings, tap switches and differential shunts |
@@ -112,7 +112,7 @@ nearly all of it in the stage's `signoff run`; it failed there on the two items 
 
 | Target | What it does |
 |---|---|
-| `make` | synthesises the decoder with Yosys and writes its SPICE netlist to `build/ctrl/`, and draws A2 and C0 with Magic into `build/gds/` (`make layout`) |
+| `make` | synthesises the decoder with Yosys and writes its SPICE netlist to `build/ctrl/`, and draws the OTA, A2 and C0 with Magic into `build/gds/` (`make layout`) |
 | `make pictures` | draws the layout PNGs in `doc/` from the built GDS with KLayout (outside CI) |
 | `make crossings` | every block's shortest bench at the crossing corners, into `doc/crossings.md` (outside CI) |
 | `make ota-headroom` | the OTA's first-stage Vds less Vdsat at every corner, on the schematic (outside CI) |

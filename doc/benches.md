@@ -7,14 +7,15 @@ digital pins are driven through 1 kOhm. Gains are taken from the input pins.
 
 | Bench | Analysis | Figures |
 |---|---|---|
-| `offset` | operating point at 30 dB, both ranges, 30 mismatch samples a corner; each chain's resistance from +-0.1 nA in the low range | `residual_mv`, `x_minus_out_p_mv`, `x_minus_out_n_mv`, `leak_p_na`, `leak_n_na`, `leak_diff_na`, `rc_low_mohm` |
+| `offset` | operating point at 30 dB, both ranges, 30 mismatch samples a corner | `residual_mv`, `x_minus_out_p_mv`, `x_minus_out_n_mv` |
+| `leakage` | operating point at 30 dB, low range, nominal devices; each chain's resistance from +-0.1 nA | `leak_p_na`, `leak_n_na`, `leak_diff_na`, `rc_low_mohm` |
 | `hpf` | AC at each gain and range | `low_khz`, `high_khz`, `spread_low`, `spread_high`, `tap_share_pct`, `ron_rd_ohm` |
 | `hpf_mismatch` | AC at 0 and 30 dB, both ranges, 30 mismatch samples a corner | `low_khz`, `high_khz` |
 | `gain` | AC at 100 kHz at each gain and range | `error_db` |
 | `bandwidth` | AC at 30 dB | `f3db_mhz` |
 | `ota_loop` | OTA loop gain at 0 dB, differential and common mode | `pm_dm_deg`, `pm_cm_deg`, `ron_tap_ohm`, `ron_shunt_ohm` |
 | `dcoc_amp_loop` | A2's loop through C0 and its CMFB loop, GAIN 0 and 5, both ranges | `pm_dm_deg`, `pm_cm_deg` |
-| `dcoc_loop` | offset-cancellation loop gain at each gain and range and in the settle mode | `pm_deg`, `phase_lf_deg`, `fc_khz`, `gain_lf_db` |
+| `dcoc_loop` | offset-cancellation loop gain at each gain and range and in the settle mode | `pm_deg`, `phase_lf_deg`, `fc_khz`, `gain_lf_db`, `min_phase_deg` |
 | `replica_loop` | replica loop gain, VGC and Rc from a DC test current | `pm_deg`, `vgc_v`, `headroom_v`, `rc_mohm`, `rc_high_mohm` |
 | `noise` | .noise at 30 dB, 1 MHz | `input_nv` (to the source EMF), `input_pin_nv`, `ron_tap_ohm` |
 | `supply` | transient, idle current after power-up | `current_ma` |
@@ -78,3 +79,30 @@ Two loops read -180 deg at DC, and both are harmless:
 `amidcoc` with their probes in place, so they must follow any change to the top level. Benches that
 reach inner nets by name (the OTA's and A2's SENSE and SENSEG, A2's TAIL and CMCTRL, the OTA's GATE,
 X) find them labelled in the drawn cells.
+
+## The operating point
+
+The settle timer's RAMP node is held low at DC by its sink alone, and the stage's DC state has a
+loop gain near 70 dB through nodes of gigaohms (X). Where Newton's first iteration, gmin stepping
+and source stepping all fail, ngspice falls back to a transient op with the supply already up, which
+leaves RAMP charged: the op returns with SETTLE high, the chains bypassed, and figures of a state
+that is not the circuit's DC solution. That was the gain step of -2.04 dB at the ff, 1.32 V, -40 C
+crossing with wcs passives (`make crossings`, GAIN 1, high range), and a high-pass corner of 61 kHz
+at fast_cold once the OTA or A2 was simulated extracted. Two measures, both in place in every stage
+bench:
+
+- `benches/stage_nodeset.inc` (included after XDUT) and the same lines in the benches that repeat the
+  instance list give the working state as the first guess: SETTLE low, the loops' nodes near
+  mid-supply, VGC 0.2 V below VDD. A nodeset only starts the solver; the solution is the circuit's.
+  With it the crossing's gain step reads +0.040 dB (`signoff sim crossings/amidcoc.toml gain
+  --corner ff_wcs_cold,typical`, schematic cells of 2026-12-23).
+- `signoff/amidcoc.toml` sets `rshunt=1e12`: 1 TOhm from every node to ground. Without it the
+  extracted OTA's and A2's netlists left two of the twelve `hpf` cases at fast_cold to the fallback
+  (`signoff sim` of 2026-12-23, extracted OTA and A2); with it source stepping converges. 10 TOhm
+  converged those cases too, but in `gain` still left one op at the ff, 1.32 V, -40 C crossing
+  to the fallback, which 1 TOhm did not (`signoff sim` of 2026-12-23, extracted OTA and A2, the
+  bias cell as committed then). The shunts draw 0.66 pA
+  at mid-supply and move X's common mode by about 1 mV; the worst residual offset at typical moved
+  by 33 uV (1.4127 against 1.3794 mV), the high-pass corners by less than 0.01%, and the noise at
+  1 MHz not at all (`offset`, `hpf`, `noise` at typical with and without the shunts, schematic
+  cells).

@@ -174,14 +174,45 @@ which is not kept in the project.
   A level with the opposite temperature slope (a PTAT difference of two Vgs) would set the pair's
   Vds properly; it is left for a later pass. The boosted cascodes keep the gain at 87 dB at
   slow_cold.
-- The settle pulse collapses on supply ramps slower than 25 mV/us, because RAMP follows VDD only
-  through its 2.1 pF against the 52 nA sink. A slow-ramp detector (2 pF through a pMOS diode, its
-  current copied 48 times into RAMP) held the pulse for every ramp from 10 us to 1 ms in a bench of
-  the bias cell alone, ending it 100 to 150 us after the ramp. In the stage it failed: the diode
-  carries no current at DC, so its node is undefined there, and at fast_cold and slow_cold the
-  operating point landed with the copy on (SETTLE high, the corner at 52 to 61 kHz in `hpf`) or did
-  not converge (`startup`, `steps`). It was taken out. A detector whose every node has a DC current
-  (a standing bias in the diode with its copy subtracted at RAMP) is the next attempt.
+- The settle pulse collapsed on supply ramps slower than 25 mV/us (108 us at typical after a 1 ms
+  ramp, unsettled at slow_cold), because RAMP followed VDD only through XCS against the 52 nA sink.
+  A first slope detector (2 pF through a pMOS diode, its current copied 48 times into RAMP) worked
+  in a bench of the bias cell alone, but its diode carries no current at DC, and in the stage the
+  operating point landed with the copy on (SETTLE high, corner 52 to 61 kHz in `hpf`) or did not
+  converge. The detector now in the cell: XCD (4 pF) from VDD into node X, held by a regulated
+  common gate (XM1, XMA) that carries a standing 1.65 to 1.85 nA; the slope current of a 1 ms ramp
+  (3.9 to 4.8 nA) is compared with a matched reference diode at 1.6 times the standing current, and
+  while VDD rises XMPU holds RAMP at VDD. Every node carries a current at DC. On the way:
+  - a diode or a plain common gate at a few nA has a time constant of tens of us, so the pulse
+    ended 40 to 80 us late; the regulated common gate recovers in 1 to 6 us. A version with full
+    gain down to near VSS (a follower before XMA) oscillated on 100 us ramps; with XMA's source on
+    a diode its gain falls at large slope currents and the loop stays stable;
+  - an lv nMOS at nA sits near Vgs = 0 at ff and 85 C and its copies run up to 1.5 times high with
+    drain voltage, even at L = 16 um; only pMOS devices copy the nA currents, and two equal nMOS
+    diodes are compared by a pMOS pair;
+  - with the detector collapsed under the operating point's gmin steps, the comparator set SETTLE
+    and the stage's op failed; XMC4 is 20% wide (equal inputs read no slope), and XMPG passes XMPU
+    only while X is regulated.
+  In a bench of the bias cell alone (ramps of 10, 100 and 300 us and 1 ms at the five corners) the
+  pulse ends 21.8 to 27.0 us after the ramp. Left open: below 0.5 to 0.9 V of supply (0.84 to
+  0.90 V at slow_cold) the detector is off, so on ramps slower than about 50 us SETTLE drops out
+  until the supply reaches that level, and holds from there to 20 to 30 us past the end; the stage's
+  start-up rows do not see it. A supply that rises faster than about 0.3 to 0.5 mV/us (ripple of a
+  few mV at 100 kHz) holds the pulse on; no bench covers that yet. The comparator's mismatch was not
+  simulated (sized for 1 to 3 mV against 12 to 20 mV of margin).
+- With the OTA and A2 extracted, the stage's operating point failed at fast_cold for some codes
+  (two of twelve `hpf` cases with the OTA extracted, more with A2), and ngspice's transient-op
+  fallback returned with the settle pulse on (corner 61 kHz). The schematic cells converge by gmin
+  stepping. Attempts on A2's case (hpf, GAIN 0, low range, fast_cold): more iterations and gmin or
+  source steps (itl1 = 1000, gminsteps, srcsteps), KLU, a smaller gmin, nodesets of every labelled
+  net of A2 from the schematic's solution, removing the extracted capacitances and the resistor
+  bodies' floating nodes, and a 300 us transient op: all failed. A 1 TOhm or 10 TOhm shunt from every
+  node to ground (ngspice `rshunt`) lets source stepping converge for both cells there; 10 TOhm
+  still left an op of `gain` at a crossing to the fallback, so 1 TOhm is kept (the benches' notes
+  give its effect on the figures).
+- The gain step missed at the ff, 1.32 V, -40 C crossing with wcs passives (-2.04 dB at GAIN 1,
+  high range): the op had fallen back to a transient op and returned with SETTLE high. A nodeset of
+  the working state in every stage bench brings it to +0.040 dB.
 - The first fault aimed at the offset row, C0 returned to the wrong A2 outputs, stopped ngspice's
   transient ("timestep too small") instead of failing the row, and a crash is no catch. The planted
   circuit fault crosses the Rd strings instead, which the main offset row reads as 1.1 V.
@@ -189,10 +220,11 @@ which is not kept in the project.
 ## Offset budget
 
 The offset row draws the kit's mismatch for transistors and resistors; the kit's gate current has
-none, so a leakage difference at X does not appear in it. `offset` prints each side's leakage into
+none, so a leakage difference at X does not appear in it. `leakage` prints each side's leakage into
 X, which is the chain's own gate current less A2's: 0.36 to 0.46 nA a side at fast_hot, with a
-simulated difference of at most 0.015 nA (from the chains' mismatch; run `signoff sim
-signoff/amidcoc.toml offset --corner fast_hot` of 2026-12-23, schematic OTA, extracted A2 and C0).
+simulated difference of at most 0.015 nA (from the chains' mismatch, in 30 samples, printed by the
+offset bench before the measurement moved to a bench of its own without mismatch; `signoff sim
+signoff/amidcoc.toml offset --corner fast_hot` of 2026-12-23, schematic OTA).
 A difference of 10% of 0.46 nA times the low range's 32 MOhm puts 1.5 mV at the output, which with
 the simulated worst case of 1.9 mV (fast_hot) gives 3.4 mV against the 6 mV limit.
 
@@ -210,3 +242,12 @@ the simulated worst case of 1.9 mV (fast_hot) gives 3.4 mV against the 6 mV limi
   VSS; the pattern +,-,-,+ brings it to 0.1%. C0's bottom plates on Metal4 gave 115 fF between
   the two A2 outputs; on Metal2 it is 60 fF.
 - The kit's cmim corners move only the area term, so C0 moves by +-9.9%, not 10%, between corners.
+- Magic's `property` command takes at most 200 arguments, so the OTA's 88 rppd segments get one
+  EXTBlock rectangle a resistor column in `MASKHINTS_EXTBLOCK`, not one a segment.
+- Metal2 tracks 0.3 um wide beside the 0.4 um via pads left M2.b notches; the OTA's tracks are
+  0.4 um.
+- For the OTA's 17.725 um Miller units the cap generator rounds its top-plate tab centres to 5 nm;
+  tabs drawn without the same rounding broke TM1.b.
+- Magic extracts each rppd segment's body as a node of its own, joined only by capacitance (about
+  4 fF to the substrate a segment); the sign-off holds such nodes with 1e15 Ohm. Removing them did
+  not change the stage's convergence at fast_cold (above).
