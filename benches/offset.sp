@@ -41,6 +41,25 @@ foreach hp 0 1
   let residual_mv = abs(v(outp)-v(outn))*1000
   let x_minus_out_p_mv = (v(xdut.xp)-v(outp))*1000
   let x_minus_out_n_mv = (v(xdut.xn)-v(outn))*1000
+  * An op that ngspice could only reach by its transient-op fallback returns with the settle pulse
+  * on (benches' notes, the operating point), which is not the DC state. Such a case runs on from
+  * there for 1 ms at the full supply, past the pulse's end (about 25 us) and about five time
+  * constants of the low range's loop, and is read at the end; op_fallback says which.
+  set op_fallback = 0
+  if v(xdut.settle) > v(vdd)/2
+    set op_fallback = 1
+    echo "offset: hpsel $hp: the operating point came back with SETTLE high; read after 1 ms"
+    tran 2u 1m
+    let residual_mv = abs(v(outp)[length(v(outp))-1]-v(outn)[length(v(outn))-1])*1000
+    let x_minus_out_p_mv = (v(xdut.xp)[length(v(outp))-1]-v(outp)[length(v(outp))-1])*1000
+    let x_minus_out_n_mv = (v(xdut.xn)[length(v(outp))-1]-v(outn)[length(v(outp))-1])*1000
+    let settle_end = v(xdut.settle)[length(v(outp))-1]
+    if settle_end > v(vdd)[0]/2
+      echo "offset: hpsel $hp: SETTLE still high after 1 ms"
+      let residual_mv = 1e3
+    end
+  end
+  echo "op_fallback = $op_fallback"
   echo "residual_mv = $&residual_mv"
   echo "x_minus_out_p_mv = $&x_minus_out_p_mv"
   echo "x_minus_out_n_mv = $&x_minus_out_n_mv"

@@ -194,8 +194,8 @@ not built yet says so, and that part stands in ``signoff/pending``.
    * - The drawn OTA and A2, simulated extracted in the stage, left the operating point to ngspice's
        transient-op fallback at fast_cold (corner 61 kHz in two of twelve ``hpf`` cases).
      - serious
-     - A 1 TOhm shunt from every node to ground (``rshunt`` in the stage's configuration) lets source
-       stepping converge; its effect on the figures is stated in the benches' notes. Other attempts
+     - A 300 GOhm shunt from every node to ground (``rshunt`` in the stage's configuration) lets the
+       operating point converge; its effect on the figures is stated in the benches' notes. Other attempts
        are in the design notes.
      - Every locked row of ``signoff/amidcoc.toml`` at every corner, with the OTA, A2 and C0
        extracted.

@@ -96,13 +96,25 @@ bench:
   mid-supply, VGC 0.2 V below VDD. A nodeset only starts the solver; the solution is the circuit's.
   With it the crossing's gain step reads +0.040 dB (`signoff sim crossings/amidcoc.toml gain
   --corner ff_wcs_cold,typical`, schematic cells of 2026-12-23).
-- `signoff/amidcoc.toml` sets `rshunt=1e12`: 1 TOhm from every node to ground. Without it the
+- `signoff/amidcoc.toml` sets `rshunt=3e11`: 300 GOhm from every node to ground. Without shunts the
   extracted OTA's and A2's netlists left two of the twelve `hpf` cases at fast_cold to the fallback
-  (`signoff sim` of 2026-12-23, extracted OTA and A2); with it source stepping converges. 10 TOhm
-  converged those cases too, but in `gain` still left one op at the ff, 1.32 V, -40 C crossing
-  to the fallback, which 1 TOhm did not (`signoff sim` of 2026-12-23, extracted OTA and A2, the
-  bias cell as committed then). The shunts draw 0.66 pA
-  at mid-supply and move X's common mode by about 1 mV; the worst residual offset at typical moved
-  by 33 uV (1.4127 against 1.3794 mV), the high-pass corners by less than 0.01%, and the noise at
-  1 MHz not at all (`offset`, `hpf`, `noise` at typical with and without the shunts, schematic
-  cells).
+  (`signoff sim` of 2026-12-23, extracted OTA and A2); 10 TOhm still left an op of `gain` at the
+  ff, 1.32 V, -40 C crossing to it, and 1 TOhm two of the 30 `hpf_mismatch` samples at slow_cold
+  (corners of 53 and 55 kHz, the CI run of b33b586). With 300 GOhm those 15 samples converge
+  (`signoff sim ... hpf_mismatch --corner slow_cold --samples 15`). The shunts draw 1.8 to 2.2 pA
+  at mid-supply and move X's common mode by about 3 mV (X less OUTP: -1.41 to -0.09 mV against
+  -0.02 to +2.06 mV with 1 TOhm); the worst residual offset of 30 samples at typical moved from
+  1.073 to 1.138 mV (6%), both with the OTA, A2 and C0 extracted (`offset --corner typical
+  --samples 30`). Without shunts, on schematic cells, 1 TOhm had moved that figure by 2.4% and
+  the high-pass corners by less than 0.01%, and the noise at 1 MHz not at all.
+
+With 1 TOhm the two measures did not make every op converge: in the CI run of b33b586 (OTA, A2 and
+C0 extracted) two of the 30 offset and `hpf_mismatch` samples and two of the eight
+`dcoc_amp_loop` cases at slow_cold still fell back, and their SETTLE was high (checked by rerunning the offset sample's deck). `offset`, whose figures are
+DC values, now tests SETTLE after each op; where it is high it runs on from that state for 1 ms at
+the full supply and reads the figures at the end, and prints `op_fallback = 1` (one such sample
+read 0.297 mV after the 1 ms, 0.549 mV in the fallback state). The AC benches cannot test their own
+op; a fallback there shows in the gain and high-pass rows as at the crossing, but not in the loop
+benches, where the fallback cases read within 0.3 deg of the other cases at that corner. `signoff/pending` lists this
+as `op_fallback`.
+

@@ -208,8 +208,9 @@ which is not kept in the project.
   net of A2 from the schematic's solution, removing the extracted capacitances and the resistor
   bodies' floating nodes, and a 300 us transient op: all failed. A 1 TOhm or 10 TOhm shunt from every
   node to ground (ngspice `rshunt`) lets source stepping converge for both cells there; 10 TOhm
-  still left an op of `gain` at a crossing to the fallback, so 1 TOhm is kept (the benches' notes
-  give its effect on the figures).
+  still left an op of `gain` at a crossing to the fallback, and 1 TOhm two mismatch samples at
+  slow_cold (CI run of b33b586); 300 GOhm is kept, which moves the worst offset at typical by 6%
+  (the benches' notes give the runs).
 - The gain step missed at the ff, 1.32 V, -40 C crossing with wcs passives (-2.04 dB at GAIN 1,
   high range): the op had fallen back to a transient op and returned with SETTLE high. A nodeset of
   the working state in every stage bench brings it to +0.040 dB.
