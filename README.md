@@ -27,44 +27,50 @@ high-pass corner Rb/(2π·C0·Rc·Rd)·A2/(1 + A2) does not move with gain. HPSE
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-23 on commit e378a41, in a fresh clone
-(`signoff run signoff/amidcoc.toml`). C0 is simulated from its extracted layout (capacitance only);
-every other cell, A2 included, from its schematic transistors. The worst column is the worst of the
-five corners (and of the 30 mismatch samples where the row draws them), with its corner.
+Every figure below comes from the `.ci/run` of 2026-12-23 on commit 3d206e8, in a fresh clone with
+an empty HOME (`signoff run signoff/amidcoc.toml`, SIGNOFF OPEN). The OTA, A2 and C0 are simulated
+from their extracted layouts (capacitance only); the gain and Rd networks, the chains, the replica,
+the bias cell and the decoder from their schematic netlists. Every node of the stage carries a
+300 GOhm shunt to ground for the operating point's convergence, which moves the worst residual
+offset at typical by 6% (`doc/benches.md`). The worst column is the worst of the five corners (and
+of the 30 mismatch samples where the row draws them), with its corner.
 
 | Row | Limit | Worst, corner | Bench |
 |---|---|---|---|
-| Residual output offset at 30 dB, 30 mismatch samples | at most 6 mV | 1.91 mV, fast_hot | `offset` |
-| High-pass corner, low range, six gains | 0.6 to 1.5 kHz | 0.721 kHz, slow_hot | `hpf` |
-| High-pass corner, high range, six gains | 6 to 15 kHz | 7.73 kHz, slow_hot | `hpf` |
-| High-pass corner, low range, 30 mismatch samples | 0.6 to 1.5 kHz | 0.650 kHz, slow_hot | `hpf_mismatch` |
-| High-pass corner, high range, 30 mismatch samples | 6 to 15 kHz | 7.00 kHz, slow_hot | `hpf_mismatch` |
-| Gain error at 100 kHz, each gain and range | within 0.5 dB | +0.083 dB, slow_hot | `gain` |
-| -3 dB bandwidth at 30 dB, from the pins | at least 2.5 MHz | 3.85 MHz, slow_hot | `bandwidth` |
-| OTA phase margin at 0 dB, differential | at least 55 deg | 75.2 deg, fast_hot | `ota_loop` |
-| OTA phase margin at 0 dB, common mode | at least 55 deg | 61.0 deg, fast_cold | `ota_loop` |
-| A2 phase margin through C0, differential | at least 45 deg | 81.2 deg, fast_hot | `dcoc_amp_loop` |
-| A2 phase margin, common mode | at least 45 deg | 55.9 deg, fast_cold | `dcoc_amp_loop` |
-| Offset-cancellation loop phase margin | at least 45 deg | 85.3 deg, fast_hot | `dcoc_loop` |
-| Replica loop phase margin | at least 45 deg | 73.4 deg, fast_cold | `replica_loop` |
-| Start-up from a 10 us supply ramp | at most 50 us | not measured in that run (the settle pulse measure of the 1 ms case voided it; fixed in 376fcbb) | `startup` |
-| Start-up after a 1 ms supply ramp (project row) | at most 50 us | unmet, pending | `startup` |
+| Residual output offset at 30 dB, 30 mismatch samples | at most 6 mV | 1.19 mV, slow_hot | `offset` |
+| High-pass corner, low range, six gains | 0.6 to 1.5 kHz | 0.719 kHz, slow_hot | `hpf` |
+| High-pass corner, high range, six gains | 6 to 15 kHz | 7.71 kHz, slow_hot | `hpf` |
+| High-pass corner, low range, 30 mismatch samples | 0.6 to 1.5 kHz | 0.641 kHz, slow_hot | `hpf_mismatch` |
+| High-pass corner, high range, 30 mismatch samples | 6 to 15 kHz | 6.93 kHz, slow_hot | `hpf_mismatch` |
+| Gain error at 100 kHz, each gain and range | within 0.5 dB | +0.084 dB, slow_hot | `gain` |
+| -3 dB bandwidth at 30 dB, from the pins | at least 2.5 MHz | 3.81 MHz, slow_hot | `bandwidth` |
+| OTA phase margin at 0 dB, differential | at least 55 deg | 75.5 deg, fast_hot | `ota_loop` |
+| OTA phase margin at 0 dB, common mode | at least 55 deg | 65.6 deg, fast_cold | `ota_loop` |
+| A2 phase margin through C0, differential | at least 45 deg | 80.7 deg, fast_hot | `dcoc_amp_loop` |
+| A2 phase margin, common mode | at least 45 deg | 54.7 deg, fast_cold | `dcoc_amp_loop` |
+| Offset-cancellation loop phase margin | at least 45 deg | 85.4 deg, fast_hot | `dcoc_loop` |
+| Replica loop phase margin | at least 45 deg | 73.3 deg, fast_cold | `replica_loop` |
+| Start-up from a 10 us supply ramp | at most 50 us | 12.7 us, slow_cold | `startup` |
+| Start-up after a 1 ms supply ramp, from its end (project row) | at most 50 us | 0 us at every corner | `startup` |
 | Input-referred noise at 1 MHz and 30 dB | at most 20 nV/rtHz | 14.6 nV/rtHz, fast_hot | `noise` |
 | Supply current, idle, IBIAS included | at most 1.6 mA | 0.609 mA, typical only | `supply` |
-| Main bench: settled output offset, typical / worst | at most 6 mV | 0.081 mV / 0.132 mV, slow_hot | `main` |
-| Main bench: gain of the 100 kHz tone less 30 dB, typical / worst | within 0.5 dB | +0.032 dB / +0.077 dB, slow_hot | `main` |
-| Common-mode recovery from VSS / VDD (project rows) | at most 10 us | 3.0 us, slow_hot / 5.8 us, slow_cold | `steps` |
-| Differential step overshoot (project row) | at most 20% | 0.55%, fast_hot | `steps` |
+| Main bench: settled output offset, typical / worst | at most 6 mV | 0.072 mV / 0.125 mV, slow_hot | `main` |
+| Main bench: gain of the 100 kHz tone less 30 dB, typical / worst | within 0.5 dB | +0.032 dB / +0.078 dB, slow_hot | `main` |
+| Common-mode recovery from VSS / VDD (project rows) | at most 10 us | 3.19 us / 6.05 us, slow_cold | `steps` |
+| Differential step overshoot (project row) | at most 20% | 0.62%, fast_hot | `steps` |
 | HD3 at 200 kHz, 0.8 Vpp out, 30 dB (stretch, gates nothing) | at least 50 dB | 48.1 dB, fast_cold (missed) | `hd3` |
+| Leakage into XP, nominal devices (stretch, the plan's budget) | at most 0.2 nA | 0.284 nA, fast_hot (missed) | `leakage` |
 
-In separate `signoff sim` runs of the same day (C0 extracted), start-up from the 10 us ramp read
-10.5 to 12.4 us (slow_cold). A2's and C0's own configurations ended SIGNOFF PASS in that CI run
-(A2's gain 67.3 dB worst, extracted; C0 4.50 to 5.50 pF a side, extracted). The OTA is not drawn.
-Open items, with their reasons, are in `signoff/pending`; the crossings are in `doc/crossings.md`.
+The cells' own configurations ended SIGNOFF PASS in the same run, each with zero DRC errors, an LVS
+match and its row on the extracted netlist: the OTA's gain-bandwidth 100.1 MHz at slow_hot (at least
+85), A2's gain 67.3 dB at slow_hot (at least 60), C0 4.50 to 5.50 pF a side (4.4 to 5.6). Both
+planted faults were caught. Open items, with their reasons, are in `signoff/pending`; the crossings
+in `doc/crossings.md` were run before the OTA and A2 were simulated extracted and before the settle
+timer's slope detector, and were not rerun (listed as `crossings_rerun`).
 
 At slow_cold with no mismatch the loop corrects up to 45 mV of source offset (0.22 mV left) and
 fails at 50 mV (64 mV left), where A2's outputs stand 1.01 V apart (`make offset-ceiling`,
-schematic, run once outside CI, before this change).
+schematic cells, run once outside CI before the OTA and A2 were drawn).
 
 ## Setting up and testing a fresh machine
 
@@ -79,8 +85,9 @@ CI signs off every configuration in `signoff/`: the stage (`amidcoc.toml`), and 
 alone (`amidcoc_dcoc_amp.toml`, `amidcoc_c0.toml`, `amidcoc_ota.toml`), each drawn cell with its
 DRC, LVS and extraction and one row on the block. `signoff run CONFIG` prints one verdict as its last line, and only a last line of
 `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
-`.ci/run` took 32 minutes (1941 s) on 8 cores in a fresh clone with an empty HOME on commit e378a41,
-nearly all of it in the stage's `signoff run`; it failed there on the two items fixed in 376fcbb.
+`.ci/run` took 41 minutes (2481 s) on 8 cores in a fresh clone with an empty HOME on commit 3d206e8,
+over the 30 minute aim and nearly all of it in the stage's `signoff run`, whose operating points
+and transients are slower on the extracted OTA and A2; it passed.
 
 ## Pins
 

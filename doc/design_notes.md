@@ -222,12 +222,12 @@ which is not kept in the project.
 
 The offset row draws the kit's mismatch for transistors and resistors; the kit's gate current has
 none, so a leakage difference at X does not appear in it. `leakage` prints each side's leakage into
-X, which is the chain's own gate current less A2's: 0.36 to 0.46 nA a side at fast_hot, with a
-simulated difference of at most 0.015 nA (from the chains' mismatch, in 30 samples, printed by the
-offset bench before the measurement moved to a bench of its own without mismatch; `signoff sim
-signoff/amidcoc.toml offset --corner fast_hot` of 2026-12-23, schematic OTA).
-A difference of 10% of 0.46 nA times the low range's 32 MOhm puts 1.5 mV at the output, which with
-the simulated worst case of 1.9 mV (fast_hot) gives 3.4 mV against the 6 mV limit.
+X, which is the chain's own gate current less A2's: 0.28 nA a side at fast_hot with the low range's
+chain at 28.5 MOhm (CI run of 3d206e8, OTA, A2 and C0 extracted, nominal devices). The chains' own
+mismatch had moved the two sides apart by at most 0.015 nA in 30 samples (the offset bench before
+the measurement moved to a bench of its own, schematic OTA, 2026-12-23). A difference of 10% of
+0.28 nA times 28.5 MOhm puts 0.8 mV at the output, which with the simulated worst case of 1.19 mV
+(slow_hot, same CI run) gives 2.0 mV against the 6 mV limit.
 
 ## Layout
 
