@@ -53,10 +53,7 @@ CLN outn 0 1p
 RLP outp mid 20k
 RLN outn mid 20k
 
-* the settle timer's output low and the loops near mid-supply as the operating point's first guess
-* (why: the head of benches/stage_nodeset.inc)
-.nodeset v(vcm)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2} v(xp)={vdd/2} v(xn)={vdd/2}
-+ v(aop)={vdd/2} v(aon)={vdd/2} v(vgc)={vdd-0.2} v(settle)=0
+.include $ROOT/benches/flat_nodeset.inc
 
 .control
 * 12 gain and range cases, then the settle mode at 0 dB

@@ -40,8 +40,6 @@ RLP outp mid 20k
 RLN outn mid 20k
 
 .control
-alterparam range = 0
-reset
 op
 * Each side's leakage into X (the chain's gate current, less A2's) is its drop over its own
 * chain, whose resistance is measured with +-0.1 nA (the offset loop holds X, so the output

@@ -50,10 +50,11 @@ foreach hp 0 1
     set op_fallback = 1
     echo "offset: hpsel $hp: the operating point came back with SETTLE high; read after 1 ms"
     tran 2u 1m
-    let residual_mv = abs(v(outp)[length(v(outp))-1]-v(outn)[length(v(outn))-1])*1000
-    let x_minus_out_p_mv = (v(xdut.xp)[length(v(outp))-1]-v(outp)[length(v(outp))-1])*1000
-    let x_minus_out_n_mv = (v(xdut.xn)[length(v(outp))-1]-v(outn)[length(v(outp))-1])*1000
-    let settle_end = v(xdut.settle)[length(v(outp))-1]
+    let e = length(time) - 1
+    let residual_mv = abs(v(outp)[e]-v(outn)[e])*1000
+    let x_minus_out_p_mv = (v(xdut.xp)[e]-v(outp)[e])*1000
+    let x_minus_out_n_mv = (v(xdut.xn)[e]-v(outn)[e])*1000
+    let settle_end = v(xdut.settle)[e]
     if settle_end > v(vdd)[0]/2
       echo "offset: hpsel $hp: SETTLE still high after 1 ms"
       let residual_mv = 1e3

@@ -80,10 +80,7 @@ RU5 tn5t mid 10meg
 ITT tp0t aipt dc 10u
 IST tp0t tn0t dc 10u
 
-* the settle timer's output low and the loops near mid-supply as the operating point's first guess
-* (why: the head of benches/stage_nodeset.inc)
-.nodeset v(vcm)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2} v(xp)={vdd/2} v(xn)={vdd/2}
-+ v(aop)={vdd/2} v(aon)={vdd/2} v(vgc)={vdd-0.2} v(settle)=0
+.include $ROOT/benches/flat_nodeset.inc
 
 .control
 set num_threads=1

@@ -59,10 +59,7 @@ ERGB rgb 0 vgc 0 1
 VRG rga rgb 1m
 XRGCOPY rga rgb 0 rppd w=1u l=7.5u b=0
 
-* the settle timer's output low and the loops near mid-supply as the operating point's first guess
-* (why: the head of benches/stage_nodeset.inc)
-.nodeset v(vcm)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2} v(xp)={vdd/2} v(xn)={vdd/2}
-+ v(aop)={vdd/2} v(aon)={vdd/2} v(vgc)={vdd-0.2} v(settle)=0
+.include $ROOT/benches/flat_nodeset.inc
 
 .control
 set num_threads=1
