@@ -4,10 +4,12 @@ STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_std
 CTRL := build/ctrl
 CONFIG := signoff/amidcoc.toml
 CORNER ?= typical
+# jobs for the long make targets outside CI
+CORES ?= 6
 
-.PHONY: all ctrl layout pictures devices main offset-ceiling ota-headroom crossings test signoff clean
+.PHONY: all ctrl model flow layout pictures plots datasheet devices main offset-ceiling ota-headroom crossings test signoff clean
 
-all: ctrl layout
+all: ctrl layout model
 
 # decoder: RTL to sg13g2 standard cells to SPICE
 ctrl: $(CTRL)/amidcoc_ctrl.spice
@@ -18,6 +20,17 @@ $(CTRL)/amidcoc_ctrl.v: rtl/amidcoc_ctrl.sv scripts/ctrl_synth.tcl
 
 $(CTRL)/amidcoc_ctrl.spice: $(CTRL)/amidcoc_ctrl.v scripts/ctrl_spice.tcl
 	tclsh scripts/ctrl_spice.tcl $< $(STDCELL_SPICE) $@
+
+# the Verilog-A model, compiled by OpenVAF for ngspice
+model: build/model/amidcoc.osdi
+
+build/model/amidcoc.osdi: model/amidcoc.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+# decoder through the kit's stock OpenROAD flow: routed, slack at slow and fast (build/flow)
+flow:
+	tclsh scripts/flow.tcl
 
 # drawn core: A2, C0 and the OTA from the kit's device generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -34,6 +47,22 @@ $(LAYOUT_GDS) &: scripts/layout.tcl scripts/layout_procs.tcl scripts/layout_a2.t
 # layout pictures for the datasheet, committed (outside CI)
 pictures: layout
 	for c in $(LAYOUT_CELLS); do $(PYTHON_EXE) scripts/layout_png.py build/gds/$$c.gds doc/layout_$$c.png || exit 1; done
+
+# the datasheet's curves, committed (outside CI): hpf at the five corners, noise at typical and 30
+# offset samples at typical, then scripts/plots.py into doc/ (matplotlib in a venv under build/)
+PLOT_CORNERS := typical,slow_cold,slow_hot,fast_cold,fast_hot
+plots: ctrl layout model
+	signoff sim $(CONFIG) hpf noise --corner $(PLOT_CORNERS) -j $(CORES) --out build/plots
+	signoff sim $(CONFIG) offset --corner typical --samples 30 -j $(CORES) --out build/plots/offset
+	[ -x build/venv/bin/python ] || { python3 -m venv build/venv && build/venv/bin/pip install -q matplotlib; }
+	build/venv/bin/python scripts/plots.py build/plots build/model_records doc
+
+# the datasheet's results from the last signoff run of every configuration in build/signoff
+# (outside CI); RUN names that run in the datasheet
+RUN ?= the signoff runs in build/signoff
+SIGNOFF_CONFIGS := amidcoc amidcoc_ota amidcoc_dcoc_amp amidcoc_c0
+datasheet:
+	python3 scripts/datasheet_table.py --into doc/datasheet.md "$(RUN)" $(foreach c,$(SIGNOFF_CONFIGS),signoff/$(c).toml:build/signoff/$(c))
 
 # device note (outside CI)
 devices:
@@ -53,7 +82,14 @@ ota-headroom:
 
 # every block's shortest bench at the crossing corners, into doc/crossings.md (outside CI)
 crossings: ctrl layout
-	tclsh scripts/crossings.tcl 6
+	tclsh scripts/crossings.tcl $(CORES)
+
+# the model's long records at the corners, into doc/model_records.md (outside CI); the model bench
+# runs first at the corners, or MODEL_SIM names the folder of an earlier run of it
+MODEL_CORNERS ?= typical,slow_cold,fast_hot
+MODEL_SIM ?=
+model-records: ctrl model
+	tclsh scripts/model_records.tcl $(CONFIG) $(MODEL_CORNERS) $(CORES) $(MODEL_SIM)
 
 # what CI runs after the build
 test: ctrl

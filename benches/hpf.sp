@@ -59,9 +59,9 @@ foreach hp 0 1
     reset
     ac dec 40 20 1meg
     let h = db(v(outp,outn)/v(inp,inn))
-    meas ac pass find h at=100k
-    let edge = pass - 3
-    meas ac corner when h=edge cross=1
+    * the curve for the datasheet (gain_r<range>_c<code>.data in the run folder; scripts/plots.py)
+    wrdata gain_r{$hp}_c{$c}.data h
+    source $ROOT/benches/hp_corner.ngs
     let itap_mag = mag(i(vtapp))
     let ird_mag = mag(i(vrdp))
     let vrdsw_mag = mag(v(xrd.dp$c)-v(tp$c))

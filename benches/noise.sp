@@ -71,5 +71,13 @@ let output_nv = on1m*1e9
 echo "input_nv = $&input_nv"
 echo "input_pin_nv = $&input_pin_nv"
 echo "output_nv = $&output_nv"
+
+* the input-referred density from 10 kHz to 10 MHz, from the EMF, for the datasheet's curve
+* (noise_input.data in the run folder; scripts/plots.py draws it)
+noise v(outp,outn) vsd dec 10 10k 10meg
+* the run leaves its integrals as the current plot, and its spectrum as the one before
+setplot previous
+let inoise_nv = inoise_spectrum*1e9
+wrdata noise_input.data inoise_nv
 .endc
 .end

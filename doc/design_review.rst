@@ -86,8 +86,10 @@ not built yet says so, and that part stands in ``signoff/pending``.
        because A2 swings about 0.5 V a side.
    * - A floating GAIN or HPSEL pin leaves the decoder's gates at mid-supply.
      - minor
-     - The pins are specified as driven.
-     - Not run yet: the decoder's reset test is pending.
+     - The pins are specified as driven, in the README's pins and the datasheet.
+     - ``logic_reset`` (Icarus, in CI): every input starts unknown, then all 16 codes of GAIN and
+       HPSEL are driven and the outputs still unknown are counted (``unknown_outputs``, row
+       ``logic_unknown_outputs``, at most 0).
    * - The OTA's tail at slow_cold (checked, no fault: about 0.13 V left at VDD/2).
      - none
      - None needed.
@@ -189,8 +191,11 @@ not built yet says so, and that part stands in ``signoff/pending``.
        reads +0.040 dB there. The crossing is not kept as a row of its own, since a corner in the
        project's configuration would run every stage bench there; at the locked corners the same
        failure shows in the gain and high-pass rows, as it did at the crossing.
-     - ``make crossings`` (outside CI), recorded in the crossings record; ``gain`` and ``hpf`` at
-       every corner.
+     - ``make crossings`` (outside CI), recorded in the crossings record. Its run of
+       2026-12-23 21:09, with the OTA, A2 and C0 extracted and the settle timer's slope detector,
+       met every row at all six crossings except the stretch row ``x_leakage`` (0.264 nA against
+       the plan's 0.2 at ff, 1.08 V, 85 C), and no operating point fell back. ``gain`` and ``hpf``
+       at every corner in CI.
    * - The drawn OTA and A2, simulated extracted in the stage, left the operating point to ngspice's
        transient-op fallback at fast_cold (corner 61 kHz in two of twelve ``hpf`` cases).
      - serious

@@ -116,5 +116,43 @@ foreach {name params expected} [list \
     if {$status} { report $label 0 $log } else { near $label $figures $expected }
 }
 
+puts "tests: high-pass corner search on a known first-order high-pass"
+foreach {rscale want} {1 1002.4 2 501.2} {
+    lassign [ngrun hp_known [dict create rscale $rscale]] status log figures
+    if {$status} { report hp_known$rscale 0 $log } else { near hp_known$rscale $figures [list corner_hz $want [expr {$want * 0.005}] pass_db 0 0.01] }
+}
+
+puts "tests: the model bench's figures and error"
+source $root/scripts/model_procs.tcl
+# known error: 10% either side, and a factor of 2 reads 100%
+foreach {label model tran want} {
+    error_high {1.1 9.5} {1.0 9.5} 10.0
+    error_low {0.9 9.5} {1.0 9.5} 10.0
+    error_factor2 {2.0} {1.0} 100.0
+    worst_second {1.05 12.0} {1.0 10.0} 20.0
+    worst_first {12.0 1.05} {10.0 1.0} 20.0
+} {
+    if {[catch {model_hp_error $model $tran} got]} {
+        report $label 0 $got
+    } else {
+        report $label [expr {abs($got - $want) < 1e-9}] "got $got, want $want"
+    }
+}
+# inputs that must fail
+foreach {label model tran} {
+    error_empty {} {}
+    error_lengths {1.0 2.0} {1.0}
+    error_garbled {1.0 x} {1.0 2.0}
+    error_zero {1.0} {0}
+} {
+    report $label [catch {model_hp_error $model $tran}] "no error on {$model} against {$tran}"
+}
+set log "rt_ohm = 32000\nra_ohm              =  1.6e+04\nra_ohm = 16000\nra_ohm = 980.8"
+set figures [model_figures $log]
+report figures_echo_only [expr {[dict get $figures ra_ohm] eq {16000 980.8}}] "ra_ohm [dict get $figures ra_ohm]"
+report figures_count [catch {model_need $figures ra_ohm 6}] "two values of ra_ohm passed as six"
+report figures_missing [catch {model_need $figures rd_ohm 6}] "a missing rd_ohm passed"
+report figures_garbled [catch {model_figures "rt_ohm = 3.2.1"}] "a garbled number passed"
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

@@ -1,0 +1,42 @@
+# amidcoc model bench: the measurement around the model, kept apart so that tests/run.tcl can
+# check it on known inputs. Every proc raises an error on a missing or garbled input.
+
+# every "name = number" line that a bench echoes, as a dict of name -> list of values in order;
+# the lines that ngspice's meas prints itself pad the name with spaces and are left out
+proc model_figures {log} {
+    set figures [dict create]
+    foreach line [split $log \n] {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> name value]} { continue }
+        if {![string is double -strict $value]} {
+            error "model: '$name' is not a number in '$line'"
+        }
+        dict lappend figures $name $value
+    }
+    return $figures
+}
+
+# the values of one figure, which must appear exactly count times
+proc model_need {figures name count} {
+    if {![dict exists $figures $name]} { error "model: '$name' is missing" }
+    set values [dict get $figures $name]
+    if {[llength $values] != $count} {
+        error "model: '$name' appears [llength $values] times, not $count"
+    }
+    return $values
+}
+
+# worst absolute difference of two lists of corners, in percent of the transistors' corner
+proc model_hp_error {model transistors} {
+    if {[llength $model] == 0 || [llength $model] != [llength $transistors]} {
+        error "model: [llength $model] model corners against [llength $transistors] transistor corners"
+    }
+    set worst -1
+    foreach m $model t $transistors {
+        if {![string is double -strict $m] || ![string is double -strict $t] || $t <= 0 || $m <= 0} {
+            error "model: corner '$m' against '$t' is not a pair of positive numbers"
+        }
+        set e [expr {abs($m - $t) / $t * 100.0}]
+        if {$e > $worst} { set worst $e }
+    }
+    return $worst
+}

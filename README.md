@@ -119,12 +119,16 @@ and transients are slower on the extracted OTA and A2; it passed.
 
 | Target | What it does |
 |---|---|
-| `make` | synthesises the decoder with Yosys and writes its SPICE netlist to `build/ctrl/`, and draws the OTA, A2 and C0 with Magic into `build/gds/` (`make layout`) |
+| `make` | synthesises the decoder with Yosys and writes its SPICE netlist to `build/ctrl/`, draws the OTA, A2 and C0 with Magic into `build/gds/` (`make layout`), and compiles the Verilog-A model with OpenVAF into `build/model/` (`make model`) |
+| `make flow` | the decoder through the kit's stock OpenROAD flow into `build/flow/` (also the command bench `flow`) |
 | `make pictures` | draws the layout PNGs in `doc/` from the built GDS with KLayout (outside CI) |
+| `make plots` | runs `hpf` and `noise` at the five corners and 30 offset samples at typical with `signoff sim`, then draws the datasheet's curves into `doc/` (matplotlib in a venv under `build/`; outside CI) |
+| `make model-records` | the long records on the Verilog-A model, into `doc/model_records.md` (outside CI) |
+| `make datasheet` | writes the datasheet's results table from the signoff runs in `build/signoff/` (outside CI) |
 | `make crossings` | every block's shortest bench at the crossing corners, into `doc/crossings.md` (outside CI) |
 | `make ota-headroom` | the OTA's first-stage Vds less Vdsat at every corner, on the schematic (outside CI) |
 | `make main` | runs the main bench at `CORNER` (default typical) with `signoff sim` |
-| `make test` | the project's own tests (decoder netlist writer, loop-gain script on known loops) |
+| `make test` | the project's own tests (decoder netlist writer, loop-gain script on known loops, the model bench's corner search and error) |
 | `make signoff` | `signoff run signoff/amidcoc.toml` |
 | `make devices` | rewrites `doc/devices.md` from the kit's models (outside CI) |
 

@@ -252,3 +252,46 @@ the measurement moved to a bench of its own, schematic OTA, 2026-12-23). A diffe
 - Magic extracts each rppd segment's body as a node of its own, joined only by capacitance (about
   4 fF to the substrate a segment); the sign-off holds such nodes with 1e15 Ohm. Removing them did
   not change the stage's convergence at fast_cold (above).
+
+## Verilog-A model
+
+- The first cut of the model bench took Rc from the chain's input resistance (a test step at the X
+  end, the current into it) and carried no chain capacitance. At typical the model's low-range
+  corner read 1.005 kHz against the transistors' 0.880 kHz (14%), while the high range agreed within
+  0.4%. Cause, in two parts:
+  - the chain's gate capacitance, 2.03 pF a side at typical spread along 33.8 MOhm, puts a pole
+    near 6/(2 pi Rc C) = 14 kHz into the DCOC loop and lowers the low range's corner by about 6%
+    (the high range leaves a tenth of the chain and a hundredth of its RC product);
+  - the chain's gate current grows with its channel potential, so a conductance runs from the
+    channel to VGC all along it. The current into the stepped end reads 6% more than the current
+    that arrives at the other end (31.7 against 33.8 MOhm at typical); the loop's corner follows the
+    transfer resistance, not the input resistance.
+  Fix: `benches/model_chain.sp` steps the output end and reads the current at the X end, and
+  measures the chain's capacitance with both ends driven differentially; the model draws the chain
+  as four RC sections. The error at typical is now 0.81% (model bench, `signoff sim` of the
+  model bench at typical, 2026-12-23), at most 2.6% at the five corners (slow_cold).
+- The offset bench's operating points carry the 20 mV source offset, so the model's output offset
+  is A2's input offset plus the source offset over 1 + L0 (0.11 mV at typical). The model bench
+  runs the model once with vos2 at the transistors' output offset and corrects vos2 by the
+  difference: the two agree within 0.1 uV.
+
+## Decoder benches and flow
+
+- `logic_bench`: with the adc_bridge's unknown band (in_low 0.3 VDD, in_high 0.7 VDD) d_cosim lost
+  output changes from Icarus: pins passing through x made the outputs change twice at one time, and
+  falls were lost. Fix: one threshold at VDD/2.
+- d_cosim does not advance Icarus at an operating point, and an Icarus run inside d_cosim cannot
+  restart for a second analysis ("This VVP simulation has already run"). So the decoder cannot take
+  part in an op or an AC analysis: `logic_bench` measures gain, bandwidth and corner from tones in
+  two short transients a code, one ngspice run each.
+- With ngspice's default trapezoidal rule the model stopped with "timestep too small" at A2's
+  outputs when SETTLE fell or the taps came on from a held DC input; `logic_bench` runs with
+  method=gear, as the stage's benches do.
+- The model's first OTA limited its target (Vmax tanh(A0 vid / Vmax)) and so slewed at
+  2 pi fp Vmax, 0.04 V/us; the first tones of `logic_bench` slewed into triangles. Fix: the model
+  limits the target and the slope separately, with a slew rate of 50 V/us (an estimate).
+- `flow`: the routed netlist had `assign hi = hpsel`. The timing-driven placer's remove_buffers
+  took out synthesis's buffer, and buffer_ports leaves a port-to-port net alone. Fix:
+  GPL_TIMING_DRIVEN = 0, so a buf_1 drives hi.
+- ngspice control blocks take `<` and `>` as redirects (write `lt` and `gt`), and a `.csparam`
+  named `vdd` is shadowed by the node `vdd`.
