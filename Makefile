@@ -7,7 +7,7 @@ CORNER ?= typical
 # jobs for the long make targets outside CI
 CORES ?= 6
 
-.PHONY: all ctrl model flow layout pictures plots datasheet devices main offset-ceiling ota-headroom crossings test signoff clean
+.PHONY: all ctrl model flow layout pictures plots datasheet devices main offset-ceiling ota-headroom crossings model-records test signoff clean
 
 all: ctrl layout model
 

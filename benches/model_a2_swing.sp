@@ -10,11 +10,11 @@ VIP vip vcm 50m
 VIM vim vcm -50m
 XA2 vdd 0 vip vim vop vom vcm ibn amidcoc_dcoc_amp
 
-* the stage's load at 30 dB, a side: C0 and the Rd string (16 to 32 kOhm) to VCM
+* the stage's load at 30 dB, where the ceiling is taken, a side: C0 and the Rd string, Rd_5 = 31 kOhm
 CLP vop vcm 5p
 CLN vom vcm 5p
-RLP vop vcm 16k
-RLN vom vcm 16k
+RLP vop vcm 31k
+RLN vom vcm 31k
 
 .control
 op

@@ -76,11 +76,15 @@ not built yet says so, and that part stands in ``signoff/pending``.
    * - A gain step while running kicks the output by the change of gain times the input offset.
      - minor
      - The datasheet states it, and the model's settling records include a gain step.
-     - Not run yet: the model and the datasheet are pending.
+     - ``make model-records`` (outside CI), from the model at typical, slow_cold and fast_hot: the
+       0 to 30 dB step with 20 mV at the source kicks the output by -395 mV at typical, and it
+       settles within 1 mV in 964 us (low range) and 104 us (high range); 1171 us and 128 us at
+       slow_cold. Recorded in the model's records.
    * - A2's swing caps the correctable offset near 26 mV at the source at slow_cold.
      - minor
      - The datasheet states the ceiling.
-     - ``make offset-ceiling`` (``offset_ceiling``, schematic, slow_cold, no mismatch), run once
+     - The model's records put it at 46.9 mV at slow_cold (``make model-records``).
+       ``make offset-ceiling`` (``offset_ceiling``, schematic, slow_cold, no mismatch), run once
        outside CI: the residual stays at 0.22 mV up to 45 mV at the source and reaches 64 mV at
        50 mV, where A2's outputs stand 1.01 V apart. The ceiling is higher than the plan's estimate
        because A2 swings about 0.5 V a side.

@@ -3,9 +3,11 @@
 // The model keeps the circuit's topology and replaces each amplifier by its equation:
 //   - the main strings, the Rd strings, the tap, injection and shunt switches are conductances,
 //     so the gain of each code, G_k = Rb_k/Ra_k, comes from the strings seen at the input pins;
-//   - the OTA is a single-pole amplifier whose target is limited to its output swing and whose
-//     slope is limited to its slew rate SR: d(vod)/dt = SR tanh(wp (Vmax tanh(A0 vid / Vmax) - vod) / SR),
-//     which is vod + (1/wp) d(vod)/dt = A0 vid for small signals;
+//   - the OTA is a single-pole amplifier whose target is limited to its output swing:
+//     d(vod)/dt = SR tanh(wp (Vmax tanh(A0 vid / Vmax) - vod) / SR), which is
+//     vod + (1/wp) d(vod)/dt = A0 vid for small signals. Its slope is at most wp times the distance
+//     to the limited target, about 2 pi fp Vmax (tens of mV/us), well below SR: the model slews far
+//     more slowly than the transistors, and its large steps build up over microseconds;
 //   - the DCOC loop is the chain Rc from each output to X, C0 from A2's output of the other sign
 //     to X, and A2 as a static gain with its output swing, va = Vsw tanh(A2 (vx - vos2) / Vsw),
 //     so X sees (1 + A2) C0 and the corner is Rb/(2 pi C0 Rc Rd) A2/(1 + A2);
@@ -63,8 +65,8 @@ module amidcoc_model(VDD, VSS, INP, INN, OUTP, OUTN, T0, T1, T2, T3, T4, T5, S0,
     parameter real fp = 7.1e3 from (0:inf);
     parameter real vos1 = 0;
     parameter real vhead = 0.15 from [0:inf);
-    // slew rate of the differential output (V/s): an estimate, the first stage's half tail into its
-    // Miller capacitor on each side, not a simulated figure
+    // bound on the slope of the differential output (V/s): an estimate of the first stage's half
+    // tail into its Miller capacitor, not a simulated figure; the pole binds first (above)
     parameter real sr = 50e6 from (0:inf);
     // DCOC loop: chain resistance a side in the low and high range and in the settle mode (Ohm),
     // C0 a side (F), A2's gain (V/V), its differential output swing (V) and input offset (V)

@@ -20,10 +20,12 @@ def fail(msg):
     sys.exit("plots: " + msg)
 
 
-def columns(path):
-    """x and y of an ngspice wrdata file of one real vector"""
+def columns(path, header=False):
+    """x and y of an ngspice wrdata file of one real vector (with header: its first line names them)"""
     xs, ys = [], []
     with open(path) as fh:
+        if header:
+            fh.readline()
         for line in fh:
             parts = line.split()
             if len(parts) != 2:
@@ -127,6 +129,31 @@ def noise_curve(runs, out):
     small(fig, out)
 
 
+def settling(records, out):
+    fig, axes = plt.subplots(1, 2, figsize=(8, 3.2))
+    ax = axes[0]
+    for hp, c in ((0, 0), (0, 5), (1, 5)):
+        x, y = columns(need(f"{records}/typical/startup_r{hp}_c{c}.dat"), header=True)
+        ax.plot([t * 1e6 for t in x], y, label=f"GAIN {c}, HPSEL {hp}")
+    ax.set_xlim(0, 60)
+    ax.set_ylim(-50, 50)
+    ax.set_xlabel("time from the start of the 10 us ramp (us)")
+    ax.set_ylabel("differential output offset (mV)")
+    ax.set_title("power-up, 20 mV at the source", fontsize=10)
+    ax.legend(fontsize=7)
+    ax.grid(True, alpha=0.3)
+    ax = axes[1]
+    for name, label in (("step_gain_low", "low range"), ("step_gain_high", "high range")):
+        x, y = columns(need(f"{records}/typical/{name}.dat"), header=True)
+        ax.plot([t * 1e3 for t in x], y, label=label)
+    ax.set_xlabel("time (ms)")
+    ax.set_ylabel("differential output offset (mV)")
+    ax.set_title("gain steps 0 to 30 dB and back", fontsize=10)
+    ax.legend(fontsize=7)
+    ax.grid(True, alpha=0.3)
+    small(fig, out)
+
+
 def main():
     if len(sys.argv) != 4:
         fail("usage: plots.py PLOTS_DIR RECORDS_DIR OUT_DIR")
@@ -136,6 +163,7 @@ def main():
     corner_curves(runs, f"{out}/plot_corner.png")
     offset_histogram(f"{plots}/offset/spec", f"{out}/plot_offset.png")
     noise_curve(runs, f"{out}/plot_noise.png")
+    settling(records, f"{out}/plot_settling.png")
 
 
 if __name__ == "__main__":

@@ -27,13 +27,17 @@ high-pass corner Rb/(2π·C0·Rc·Rd)·A2/(1 + A2) does not move with gain. HPSE
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-23 on commit 3d206e8, in a fresh clone with
-an empty HOME (`signoff run signoff/amidcoc.toml`, SIGNOFF OPEN). The OTA, A2 and C0 are simulated
-from their extracted layouts (capacitance only); the gain and Rd networks, the chains, the replica,
-the bias cell and the decoder from their schematic netlists. Every node of the stage carries a
-300 GOhm shunt to ground for the operating point's convergence, which moves the worst residual
-offset at typical by 6% (`doc/benches.md`). The worst column is the worst of the five corners (and
-of the 30 mismatch samples where the row draws them), with its corner.
+Every figure below comes from the `.ci/run` of 2026-12-23 on commit 1c37b7b, in a fresh clone with
+an empty HOME. Every configuration ended SIGNOFF PASS: the stage (`signoff run
+signoff/amidcoc.toml`, 30 of 30 rows and 3 of 3 planted faults), and the OTA, A2 and C0 alone, each
+with zero DRC errors, an LVS match and its row on the extracted netlist. `signoff/pending` is
+empty. The OTA, A2 and C0 are simulated in the stage from their extracted layouts (capacitance
+only); the gain and Rd networks, the chains, the replica, the bias cell and the decoder from their
+schematic netlists. Every node of the stage carries a 300 GOhm shunt to ground for the operating
+point's convergence, which moves the worst residual offset at typical by 6% (`doc/benches.md`).
+The worst column is the worst of the five corners (and of the 30 mismatch samples where the row
+draws them), with its corner. The datasheet (`doc/datasheet.md`) has every row with its typical
+figure.
 
 | Row | Limit | Worst, corner | Bench |
 |---|---|---|---|
@@ -56,21 +60,46 @@ of the 30 mismatch samples where the row draws them), with its corner.
 | Supply current, idle, IBIAS included | at most 1.6 mA | 0.609 mA, typical only | `supply` |
 | Main bench: settled output offset, typical / worst | at most 6 mV | 0.072 mV / 0.125 mV, slow_hot | `main` |
 | Main bench: gain of the 100 kHz tone less 30 dB, typical / worst | within 0.5 dB | +0.032 dB / +0.078 dB, slow_hot | `main` |
+| Model's high-pass corner against the transistors', each gain and range | at most 10% | 2.63%, slow_cold (0.81% at typical) | `model` |
+| Decoder's self-checking bench around the model: failed checks | 0 | 0 | `logic_bench` |
+| Decoder's outputs still unknown in Icarus once the pins are driven | 0 | 0 | `logic_reset` |
+| Decoder, routed: worst setup slack at slow / worst slack at fast, 5% derate | at least 0 ns | 9.81 ns / 8.15 ns | `flow` |
+| Decoder, routed: violations left by detailed routing | 0 | 0 | `flow` |
 | Common-mode recovery from VSS / VDD (project rows) | at most 10 us | 3.19 us / 6.05 us, slow_cold | `steps` |
 | Differential step overshoot (project row) | at most 20% | 0.62%, fast_hot | `steps` |
 | HD3 at 200 kHz, 0.8 Vpp out, 30 dB (stretch, gates nothing) | at least 50 dB | 48.1 dB, fast_cold (missed) | `hd3` |
 | Leakage into XP, nominal devices (stretch, the plan's budget) | at most 0.2 nA | 0.284 nA, fast_hot (missed) | `leakage` |
 
-The cells' own configurations ended SIGNOFF PASS in the same run, each with zero DRC errors, an LVS
-match and its row on the extracted netlist: the OTA's gain-bandwidth 100.1 MHz at slow_hot (at least
-85), A2's gain 67.3 dB at slow_hot (at least 60), C0 4.50 to 5.50 pF a side (4.4 to 5.6). Both
-planted faults were caught. Open items, with their reasons, are in `signoff/pending`; the crossings
-in `doc/crossings.md` were run before the OTA and A2 were simulated extracted and before the settle
-timer's slope detector, and were not rerun (listed as `crossings_rerun`).
+The cells' own rows, on their extracted netlists: the OTA's gain-bandwidth 100.1 MHz at slow_hot
+(at least 85), A2's gain 67.3 dB at slow_hot (at least 60), C0 4.50 to 5.50 pF a side (4.4 to 5.6).
+The planted faults were all caught: the Rd strings crossed (`main_offset_typical`), the range
+bypass at the wrong chain unit (`hp_corner_high`, a figure of the model), the decoder's clamp at 6
+(`logic_failures`) and one finger of A2's pair wired to the other side (LVS of A2).
 
-At slow_cold with no mismatch the loop corrects up to 45 mV of source offset (0.22 mV left) and
-fails at 50 mV (64 mV left), where A2's outputs stand 1.01 V apart (`make offset-ceiling`,
-schematic cells, run once outside CI before the OTA and A2 were drawn).
+The crossings of the specification's ranges (`make crossings`, run of 2026-12-23 21:09 on the
+design of this commit, `doc/crossings.md`) met every row at all six crossings except the stretch
+row `x_leakage`. The model's records (`make model-records`, `doc/model_records.md`) give the
+power-up and gain-step settling and the correctable offset; at slow_cold the model corrects up to
+46.9 mV at the source, and the transistors without mismatch up to 45 mV, failing at 50 mV
+(`make offset-ceiling`, schematic cells, run once outside CI before the OTA and A2 were drawn).
+
+## Known weaknesses
+
+- **Operating point.** With the OTA and A2 extracted, some operating points of the stage at
+  slow_cold reached no DC solution with 1 TOhm shunts, and ngspice's transient-op fallback returned
+  with the settle pulse on. With 300 GOhm no case fell back in the last two CI runs or the
+  crossings run, but the cause in Newton's iteration is not found (`doc/benches.md`).
+- **Stretch rows missed.** HD3 at 200 kHz reads 48.1 dB at fast_cold in the low range (at least 50);
+  the leakage into X reads 0.284 nA a side at fast_hot against the plan's 0.2 nA. Neither gates.
+- **Leakage difference at X.** The kit's gate current has no local mismatch, so the offset row
+  does not contain it; the offset budget in `doc/design_notes.md` adds 0.8 mV for a 10% difference.
+- **Settle pulse.** Its slope detector is off below 0.5 to 0.9 V of supply, supply ripple faster
+  than about 0.3 mV/us during a ramp holds the pulse on (no bench), and its mismatch is not
+  simulated.
+- **Model.** The model's OTA slews at tens of mV/us, far below the transistors, so its large steps
+  build up over microseconds; it has no switch charge injection and no nonlinearity of the signal
+  chain, and 1 ns edges on its control lines can stop a transient (`doc/model_records.md`).
+- **CI time** is over the 30 minute aim (above).
 
 ## Setting up and testing a fresh machine
 
@@ -80,14 +109,19 @@ make test             # the tests alone, after make
 ```
 
 `.ci/run` needs the tools of this machine on PATH: ngspice 45, Yosys with `read_slang`, Magic,
-tclsh 8.6 and `signoff`, the project's sign-off command, with the IHP SG13G2 kit under `$PDK_ROOT`.
+Netgen, KLayout, OpenVAF, Icarus Verilog (`iverilog`, `vvp`), OpenROAD with OpenROAD-flow-scripts
+under `$FLOW_HOME`, tclsh 8.6 and `signoff`, the project's sign-off command, with the IHP SG13G2
+kit under `$PDK_ROOT`. `make plots` also installs matplotlib from PyPI into a venv under `build/`.
 CI signs off every configuration in `signoff/`: the stage (`amidcoc.toml`), and A2, C0 and the OTA
 alone (`amidcoc_dcoc_amp.toml`, `amidcoc_c0.toml`, `amidcoc_ota.toml`), each drawn cell with its
 DRC, LVS and extraction and one row on the block. `signoff run CONFIG` prints one verdict as its last line, and only a last line of
 `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
-`.ci/run` took 41 minutes (2481 s) on 8 cores in a fresh clone with an empty HOME on commit 3d206e8,
-over the 30 minute aim and nearly all of it in the stage's `signoff run`, whose operating points
-and transients are slower on the extracted OTA and A2; it passed.
+`.ci/run` took 59 minutes (3566 s) on 8 cores in a fresh clone with an empty HOME on commit
+1c37b7b, while other runs (the model's records and a model bench, up to three cores) shared the
+machine; the run of 3d206e8, alone on the machine, took 41 minutes. Both are over the 30 minute
+aim, nearly all of it in the stage's `signoff run`, whose operating points and transients are
+slower on the extracted OTA and A2; the mismatch benches `offset` and `hpf_mismatch` take 45% of
+its CPU time. It passed.
 
 ## Pins
 
@@ -114,6 +148,14 @@ and transients are slower on the extracted OTA and A2; it passed.
 | amidcoc_replica | `cells/amidcoc_replica.spice` | MR1, RR and the amplifier that sets VGC |
 | amidcoc_bias | `cells/amidcoc_bias.spice` | IBIAS mirror, VCM divider and the power-up settle pulse |
 | amidcoc_ctrl | `rtl/amidcoc_ctrl.sv` | gain decoder, synthesised to sg13g2 standard cells at build time |
+| amidcoc_model | `model/amidcoc.va` | Verilog-A model of the stage's analog core, driven by the decoder's lines; compiled by OpenVAF at build time |
+
+The datasheet is `doc/datasheet.md`. The model's command bench `model` (`scripts/model_bench.tcl`)
+takes the model's parameters at each corner from block benches (`benches/model_*.sp`, `ota_block`,
+`a2_gain`, `c0_cap`) and compares its high-pass corner with `hpf` at every gain and range. The
+decoder's benches are `logic_reset` (Icarus, `benches/logic_reset.sv`) and `logic_bench` (the RTL
+in ngspice's d_cosim driving the model, `benches/logic_bench.sp`), and `flow`
+(`scripts/flow.tcl`) takes it through the kit's stock OpenROAD flow.
 
 ## Building
 

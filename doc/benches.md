@@ -115,6 +115,11 @@ DC values, now tests SETTLE after each op; where it is high it runs on from that
 the full supply and reads the figures at the end, and prints `op_fallback = 1` (one such sample
 read 0.297 mV after the 1 ms, 0.549 mV in the fallback state). The AC benches cannot test their own
 op; a fallback there shows in the gain and high-pass rows as at the crossing, but not in the loop
-benches, where the fallback cases read within 0.3 deg of the other cases at that corner. `signoff/pending` lists this
-as `op_fallback`.
+benches, where the fallback cases read within 0.3 deg of the other cases at that corner. With
+300 GOhm no op of the stage fell back in the CI runs of 3d206e8 and 1c37b7b (no `op_fallback = 1`
+among 300 offset cases each, and no fallback note of signoff) nor in the crossings run of
+2026-12-23 21:09 (60 offset samples and every stage bench at six crossings). The cause in Newton's
+iteration is not found, so the fragility stays a known weakness of the simulation (README), with
+no row behind it; the offset bench's test and signoff's fallback notes keep showing it if it
+returns.
 

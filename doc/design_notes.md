@@ -287,11 +287,27 @@ the measurement moved to a bench of its own, schematic OTA, 2026-12-23). A diffe
 - With ngspice's default trapezoidal rule the model stopped with "timestep too small" at A2's
   outputs when SETTLE fell or the taps came on from a held DC input; `logic_bench` runs with
   method=gear, as the stage's benches do.
-- The model's first OTA limited its target (Vmax tanh(A0 vid / Vmax)) and so slewed at
-  2 pi fp Vmax, 0.04 V/us; the first tones of `logic_bench` slewed into triangles. Fix: the model
-  limits the target and the slope separately, with a slew rate of 50 V/us (an estimate).
+- The model's OTA limits its target (Vmax tanh(A0 vid / Vmax)) before its pole, so it slews at
+  about 2 pi fp Vmax: 38.5 mV/us at typical, 26.9 at slow_cold and 100.7 at fast_hot (model
+  records). The first tones of `logic_bench` slewed into triangles; the bench now uses tones of
+  microvolts to 1 mV at the outputs. An OTA that limits its slope from the input
+  (d(vod)/dt = SR tanh(wu vid / SR) - wp vod, with a clamp at +-Vmax) and a single-pole A2 was
+  tried: the transients of `logic_bench` and the model's records then stopped with 'timestep too
+  small' at A2's outputs or ran for minutes, and it was taken back. So the model's large steps
+  build up over microseconds; the high range's gain-step kick reads about 25% short of the gain
+  change times the offset, and the transistors' slew rate is not compared.
 - `flow`: the routed netlist had `assign hi = hpsel`. The timing-driven placer's remove_buffers
   took out synthesis's buffer, and buffer_ports leaves a port-to-port net alone. Fix:
   GPL_TIMING_DRIVEN = 0, so a buf_1 drives hi.
 - ngspice control blocks take `<` and `>` as redirects (write `lt` and `gt`), and a `.csparam`
   named `vdd` is shadowed by the node `vdd`.
+- The model's first A2 swing came from a block deck loaded with 16 kOhm a side, and the model's
+  offset ceiling at slow_cold read 39.3 mV at the source against the transistors' 45 to 50 mV
+  (`make offset-ceiling`). The ceiling is taken at 30 dB, where the Rd string is 31 kOhm a side;
+  with that load `benches/model_a2_swing.sp` reads 1.105 V at typical, and the model's ceiling
+  at slow_cold is 46.9 mV (model records), inside the transistors' interval.
+- The model's records stopped with 'timestep too small' at a gain step with 10 ns edges on the
+  decoder's lines once A2's swing was taken at the 30 dB load (1 ns edges had stopped some cases
+  before). The records use 100 ns edges; the kick settles over tens of microseconds and more, so the
+  edge does not set them. Each run of the records also repeats its decks with 1 ns edges and lists
+  the cases that stop.
