@@ -127,7 +127,9 @@ extracted, the other cells schematic), `configured` for a command bench.
 
 ## Main curves
 
-Drawn by `scripts/plots.py` (`make plots`) from the runs named under each picture.
+Drawn by `scripts/plots.py` (`make plots`) from the runs named under each picture: the
+transistor curves from the `signoff sim` runs of `make plots` of 2026-12-23 22:20 UTC on the design
+of commit 1c37b7b, the model's from the model records of 2026-12-23 23:28 UTC (commit 7abacc2).
 
 ![gain against frequency](plot_gain.png)
 
@@ -151,8 +153,8 @@ to the input rises.
 
 ![power-up and gain-step settling](plot_settling.png)
 
-Power-up offset settling and the settling after a gain step, from the Verilog-A model
-(`make model-records`).
+Power-up offset settling (GAIN 0 and 5) and the settling after gain steps from 0 to 30 dB and
+back, with 20 mV at the source, typical, from the Verilog-A model (`make model-records`).
 
 Layouts, drawn by `make pictures` from the built GDS:
 
@@ -192,14 +194,14 @@ Layouts, drawn by `make pictures` from the built GDS:
 
 `model/amidcoc.va` (compiled by `make model` with OpenVAF) carries the stage's topology with each
 amplifier replaced by its equation: the strings and switches as conductances, the OTA as a
-single-pole amplifier with its swing and slew limits, the chain as four RC sections, C0 and A2
+single-pole amplifier with its swing limit (it slews at about 2π·fp·Vmax, tens of mV/us, far
+below the transistors), the chain as four RC sections, C0 and A2
 with its swing, the input-referred noise and the supply current. Its ports are the stage's analog
 pins and the decoder's outputs (T0..T5, S0..S4, HI) with the power-up SETTLE line, so the decoder
 drives it in `logic_bench`. The command bench `model` takes its parameters at each corner from
 block simulations on the same netlists (OTA, A2, C0, the chain with its replica, the strings, A2's
 swing, the stage's offset) and compares its high-pass corner with the transistors' at every gain
-and range (row `model_hp_corner`, at most 10%). The slew rate is an estimate, not a simulated
-figure.
+and range (row `model_hp_corner`, at most 10%).
 
 Records too long for CI use the model (`make model-records`, `doc/model_records.md`, from the
 model at typical, slow_cold and fast_hot with the parameters of the model bench at each corner):
