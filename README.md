@@ -116,12 +116,11 @@ CI signs off every configuration in `signoff/`: the stage (`amidcoc.toml`), and 
 alone (`amidcoc_dcoc_amp.toml`, `amidcoc_c0.toml`, `amidcoc_ota.toml`), each drawn cell with its
 DRC, LVS and extraction and one row on the block. `signoff run CONFIG` prints one verdict as its last line, and only a last line of
 `SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
-`.ci/run` took 59 minutes (3566 s) on 8 cores in a fresh clone with an empty HOME on commit
-1c37b7b, while other runs (the model's records and a model bench, up to three cores) shared the
-machine; the run of 3d206e8, alone on the machine, took 41 minutes. Both are over the 30 minute
-aim, nearly all of it in the stage's `signoff run`, whose operating points and transients are
-slower on the extracted OTA and A2; the mismatch benches `offset` and `hpf_mismatch` take 45% of
-its CPU time. It passed.
+`.ci/run` took 51 minutes (3087 s) on 8 cores in a fresh clone with an empty HOME on commit
+a818b39, alone on the machine; every configuration ended SIGNOFF PASS with the same figures as the
+run of 1c37b7b behind the results above (59 minutes while other runs shared the machine). That is
+over the 30 minute aim: the stage's rows took 2491 s and its faults 535 s, on the extracted OTA and
+A2, and the mismatch benches `offset` and `hpf_mismatch` take 45% of the rows' CPU time.
 
 ## Pins
 
