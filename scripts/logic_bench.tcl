@@ -1,7 +1,7 @@
 # amidcoc decoder's self-checking bench around the stage's model (the command of bench logic_bench).
-# Run from the project's root. Builds the decoder's RTL with Icarus and the model with OpenVAF into
-# $SIGNOFF_DIR (build/logic without it), runs benches/logic_bench.sp twice for each of the 16 codes
-# {hpsel, gain}, two runs at a time, and checks each code's response:
+# Run from the project's root. Builds the decoder's RTL with Icarus into $SIGNOFF_DIR (build/logic
+# without it), beside a copy of the model that make model built, runs benches/logic_bench.sp twice
+# for each of the 16 codes {hpsel, gain}, two runs at a time, and checks each code's response:
 #   gain at 100 kHz from the input pins     6 min(gain, 5) dB within 0.5 dB (the gain step limit)
 #   -3 dB bandwidth                         0.75 to 1.65 times that of the same range's 30 dB code
 #                                           (code 5 or 13)
@@ -34,10 +34,10 @@ if {[catch {exec iverilog -g2012 -Wall -Wno-timescale -s amidcoc_ctrl_pins -o $o
     puts $log
     fail "iverilog failed"
 }
-if {[catch {exec openvaf $root/model/amidcoc.va -o $out/amidcoc.osdi 2>@1} log]} {
-    puts $log
-    fail "openvaf failed"
-}
+# the model as make model built it (build/model/amidcoc.osdi), beside the decks that load it
+set osdi [file join $root build model amidcoc.osdi]
+if {![file exists $osdi]} { fail "$osdi is missing; run make model" }
+file copy -force $osdi $out/amidcoc.osdi
 
 # one deck for each code and part: the two marked lines of the bench set
 set fh [open $root/benches/logic_bench.sp]

@@ -82,15 +82,18 @@ if {[catch {
     set off [run model_offset $hdr $net]
     set offset_mv [model_need $off offset_mv 1]
 
-    # parameters: string segments from the tap divisions, Rd segments from the injection paths
+    # parameters: string segments from the tap divisions, Rd segments from the injection paths,
+    # whose first segment is the path to tap 0 less the injection switch's typical Ron (the Rd
+    # network's cell comment), which the model keeps as ron_rd
+    set ron_rd 175
     set a0 [expr {pow(10, $a0_db / 20.0)}]
     set p [dict create \
         a0 $a0 fp [expr {$gbw_mhz * 1e6 / $a0}] a2 [expr {pow(10, $a2_db / 20.0)}] \
         a2_swing $a2_swing vos2 [expr {$offset_mv / 1000.0}] \
         c0 [expr {($cp + $cn) / 2 * 1e-12}] c_chain [expr {$c_chain * 1e-12}] \
         rc_low [expr {$rc_low * 1e6}] rc_high [expr {$rc_high * 1e6}] rc_settle [expr {$rc_settle * 1e6}] \
-        rs5 [lindex $ra 5] rsf [expr {$rt - [lindex $ra 0]}] ron_rd 175 \
-        rdf [expr {[lindex $rd 0] - 175}]]
+        rs5 [lindex $ra 5] rsf [expr {$rt - [lindex $ra 0]}] ron_rd $ron_rd \
+        rdf [expr {[lindex $rd 0] - $ron_rd}]]
     foreach k {0 1 2 3 4} {
         dict set p rs$k [expr {[lindex $ra $k] - [lindex $ra [expr {$k + 1}]]}]
         dict set p rd$k [expr {[lindex $rd [expr {$k + 1}]] - [lindex $rd $k]}]

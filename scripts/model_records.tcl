@@ -52,23 +52,8 @@ if {![file exists $osdi]} { fail "$osdi is missing; run make model" }
 file mkdir $out
 
 # ---------------------------------------------------------------- reading figures and data
-# every "name = number" line that a deck echoes, as a dict of name -> values in order
-proc figures {log} {
-    set f [dict create]
-    foreach line [split $log \n] {
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$} $line -> name value]} { continue }
-        if {![string is double -strict $value]} { error "'$name' is not a number in '$line'" }
-        dict lappend f $name $value
-    }
-    return $f
-}
-
-proc need {f name count} {
-    if {![dict exists $f $name]} { error "'$name' is missing" }
-    set v [dict get $f $name]
-    if {[llength $v] != $count} { error "'$name' appears [llength $v] times, not $count" }
-    return $v
-}
+# a deck's echoed figures: model_figures and model_need of scripts/model_procs.tcl
+source [file join $root scripts model_procs.tcl]
 
 # a wrdata file of one vector (wr_singlescale, wr_vecnames): lists of the scale and the vector;
 # it must reach the scale value 'last' (within a part in a thousand)
@@ -286,9 +271,9 @@ foreach c $corners {
     puts "model-records: $c"
     if {[catch {
         # 1. power-up
-        set f [figures [run_deck $c model_records_startup]]
-        set refs [need $f ref_offset_mv 12]
-        need $f points 12
+        set f [model_figures [run_deck $c model_records_startup]]
+        set refs [model_need $f ref_offset_mv 12]
+        model_need $f points 12
         set k 0
         foreach r {0 1} {
             foreach code {0 1 2 3 4 5} {
@@ -307,12 +292,12 @@ foreach c $corners {
             }
         }
         # 2. gain step and HPSEL change
-        set f [figures [run_deck $c model_records_steps]]
-        set ref_a [need $f ref_a_mv 3]
-        set ref_b [need $f ref_b_mv 3]
-        set pin_a [need $f pin_a_mv 3]
-        set pin_b [need $f pin_b_mv 3]
-        need $f points 3
+        set f [model_figures [run_deck $c model_records_steps]]
+        set ref_a [model_need $f ref_a_mv 3]
+        set ref_b [model_need $f ref_b_mv 3]
+        set pin_a [model_need $f pin_a_mv 3]
+        set pin_b [model_need $f pin_b_mv 3]
+        model_need $f points 3
         # the input pins' share of the source offset at 30 dB (the input network is linear)
         dict set records $c pin_ratio [expr {[lindex $pin_b 0] / 20.0}]
         set k 0
@@ -337,8 +322,8 @@ foreach c $corners {
             incr k
         }
         # 3. the ceiling
-        set f [figures [run_deck $c model_records_ceiling]]
-        need $f points 1
+        set f [model_figures [run_deck $c model_records_ceiling]]
+        model_need $f points 1
         lassign [read_data [file join $dir ceiling.dat] 0.06] xs ys
         set xs_mv {}
         foreach x $xs { lappend xs_mv [expr {$x * 1000}] }

@@ -257,7 +257,8 @@ the measurement moved to a bench of its own, schematic OTA, 2026-12-23). A diffe
 
 - The first cut of the model bench took Rc from the chain's input resistance (a test step at the X
   end, the current into it) and carried no chain capacitance. At typical the model's low-range
-  corner read 1.005 kHz against the transistors' 0.880 kHz (14%), while the high range agreed within
+  corner read 1.005 kHz against the transistors' 0.880 kHz (14%; `signoff sim` of the model bench at
+  typical, 2026-12-23, OTA, A2 and C0 extracted), while the high range agreed within
   0.4%. Cause, in two parts:
   - the chain's gate capacitance, 2.03 pF a side at typical spread along 33.8 MOhm, puts a pole
     near 6/(2 pi Rc C) = 14 kHz into the DCOC loop and lowers the low range's corner by about 6%
@@ -268,8 +269,9 @@ the measurement moved to a bench of its own, schematic OTA, 2026-12-23). A diffe
     transfer resistance, not the input resistance.
   Fix: `benches/model_chain.sp` steps the output end and reads the current at the X end, and
   measures the chain's capacitance with both ends driven differentially; the model draws the chain
-  as four RC sections. The error at typical is now 0.81% (model bench, `signoff sim` of the
-  model bench at typical, 2026-12-23), at most 2.6% at the five corners (slow_cold).
+  as four RC sections. The error is now 0.81% at typical and 2.63% at slow_cold, the worst of the five
+  corners (model against the stage with the OTA, A2 and C0 extracted and the other cells on
+  schematic; the model bench in the CI run of 1c37b7b).
 - The offset bench's operating points carry the 20 mV source offset, so the model's output offset
   is A2's input offset plus the source offset over 1 + L0 (0.11 mV at typical). The model bench
   runs the model once with vos2 at the transistors' output offset and corrects vos2 by the
@@ -304,8 +306,10 @@ the measurement moved to a bench of its own, schematic OTA, 2026-12-23). A diffe
 - The model's first A2 swing came from a block deck loaded with 16 kOhm a side, and the model's
   offset ceiling at slow_cold read 39.3 mV at the source against the transistors' 45 to 50 mV
   (`make offset-ceiling`). The ceiling is taken at 30 dB, where the Rd string is 31 kOhm a side;
-  with that load `benches/model_a2_swing.sp` reads 1.105 V at typical, and the model's ceiling
-  at slow_cold is 46.9 mV (model records), inside the transistors' interval.
+  with that load `benches/model_a2_swing.sp` reads 1.105 V at typical (A2 extracted; the model
+  bench run by `make model-records` of 2026-12-23 22:49 UTC), and the model's ceiling at slow_cold
+  is 46.9 mV (model records of 2026-12-23 23:28 UTC, from the model), inside the transistors'
+  interval (schematic cells).
 - The model's records stopped with 'timestep too small' at a gain step with 10 ns edges on the
   decoder's lines once A2's swing was taken at the 30 dB load (1 ns edges had stopped some cases
   before). The records use 100 ns edges; the kick settles over tens of microseconds and more, so the
