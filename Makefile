@@ -32,13 +32,13 @@ build/model/amidcoc.osdi: model/amidcoc.va
 flow:
 	tclsh scripts/flow.tcl
 
-# drawn core: A2, C0 and the OTA from the kit's device generators
+# drawn core: A2, C0, the OTA, the chains, the replica and the bias cell from the kit's device generators
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT_CELLS := amidcoc_dcoc_amp amidcoc_c0 amidcoc_ota
+LAYOUT_CELLS := amidcoc_dcoc_amp amidcoc_c0 amidcoc_ota amidcoc_rc_chain amidcoc_replica amidcoc_bias
 LAYOUT_GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS) &: scripts/layout.tcl scripts/layout_procs.tcl scripts/layout_a2.tcl scripts/layout_c0.tcl scripts/layout_ota.tcl
+$(LAYOUT_GDS) &: $(wildcard scripts/layout*.tcl)
 	mkdir -p build/gds
 	rm -f $(LAYOUT_GDS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/layout.tcl > build/gds/layout.log 2>&1 || { tail -20 build/gds/layout.log; exit 1; }
@@ -60,7 +60,7 @@ plots: ctrl layout model
 # the datasheet's results from the last signoff run of every configuration in build/signoff
 # (outside CI); RUN names that run in the datasheet
 RUN ?= the signoff runs in build/signoff
-SIGNOFF_CONFIGS := amidcoc amidcoc_ota amidcoc_dcoc_amp amidcoc_c0
+SIGNOFF_CONFIGS := amidcoc amidcoc_schematic amidcoc_ota amidcoc_dcoc_amp amidcoc_c0 amidcoc_rc_chain amidcoc_replica amidcoc_bias
 datasheet:
 	python3 scripts/datasheet_table.py --into doc/datasheet.md "$(RUN)" $(foreach c,$(SIGNOFF_CONFIGS),signoff/$(c).toml:build/signoff/$(c))
 

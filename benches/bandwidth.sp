@@ -1,6 +1,8 @@
 amidcoc bandwidth at 30 dB, from the input pins
 .include cells/amidcoc.spice
 .option num_threads=1
+* the operating point behind each analysis, for benches/settle_check.ngs
+.options keepopinfo
 
 .param code=5 range=0
 
@@ -35,8 +37,14 @@ RLP outp mid 20k
 RLN outn mid 20k
 
 .control
+* where the op's stepping fails, ngspice's last resort is a transient from a supply already up;
+* 60 us of it, past the power-up settle pulse, returns the working state rather than the pulse's
+* (benches' notes, the operating point)
+optran 1 1 1 100n 60u 0
 set num_threads=1
+set settle_node = xdut.settle
 ac dec 50 10k 100meg
+source $ROOT/benches/settle_check.ngs
 let gdb = db(v(outp,outn)/v(inp,inn))
 meas ac g100k find gdb at=100k
 let glim = g100k-3

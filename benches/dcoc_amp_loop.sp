@@ -1,5 +1,8 @@
 amidcoc DCOC amplifier loops: differential loop through C0 and CMFB loop
+.include cells/amidcoc.spice
 .option num_threads=1
+* the operating point behind each analysis, for benches/settle_check.ngs
+.options keepopinfo
 
 .param code=0 range=0
 
@@ -44,6 +47,8 @@ IPC 0 xa2.sense dc 0 ac 0
 XRD 0 aop aon tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
 + t0 t1 t2 t3 t4 t5 amidcoc_rd_network
 XREP vdd 0 vcm ib_rep vgc amidcoc_replica
+* the estimated wires between the cells, as in amidcoc
+XWIRES 0 vgc hi settle aip ain outp outn aop aon vcm amidcoc_wires
 
 * loads
 CLP outp 0 1p
@@ -54,6 +59,11 @@ RLN outn mid 20k
 .include $ROOT/benches/flat_nodeset.inc
 
 .control
+* where the op's stepping fails, ngspice's last resort is a transient from a supply already up;
+* 60 us of it, past the power-up settle pulse, returns the working state rather than the pulse's
+* (benches' notes, the operating point)
+optran 1 1 1 100n 60u 0
+set settle_node = settle
 foreach hp 0 1
   foreach c 0 5
     alterparam range = $hp
@@ -66,6 +76,7 @@ foreach hp 0 1
     alter ipp acmag = 0
     alter ipn acmag = 0
     ac dec 40 0.01 1g
+    source $ROOT/benches/settle_check.ngs
     let lg_vd = v(xp)-v(xn)
     let lg_vl = v(xpa)-v(xna)
     set lg_vplot = $curplot
@@ -76,6 +87,7 @@ foreach hp 0 1
     alter ipp acmag = 0.5
     alter ipn acmag = -0.5
     ac dec 40 0.01 1g
+    source $ROOT/benches/settle_check.ngs
     let lg_il = i(vpn)-i(vpp)
     let lg_iinj = 1
     source $ROOT/benches/loop_gain.ngs
@@ -89,6 +101,7 @@ foreach hp 0 1
     alter ipn acmag = 0
     alter vpc acmag = 1
     ac dec 40 0.01 1g
+    source $ROOT/benches/settle_check.ngs
     let lg_vd = v(xa2.sense)
     let lg_vl = v(xa2.senseg)
     set lg_vplot = $curplot
@@ -97,6 +110,7 @@ foreach hp 0 1
     alter vpc acmag = 0
     alter ipc acmag = 1
     ac dec 40 0.01 1g
+    source $ROOT/benches/settle_check.ngs
     let lg_il = -i(vpc)
     let lg_iinj = 1
     source $ROOT/benches/loop_gain.ngs

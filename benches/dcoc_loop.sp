@@ -1,5 +1,8 @@
 amidcoc offset cancellation loop: phase margin at every gain and range, and in the settle mode
+.include cells/amidcoc.spice
 .option num_threads=1
+* the operating point behind each analysis, for benches/settle_check.ngs
+.options keepopinfo
 
 .param code=0 range=0 forced=0
 
@@ -46,6 +49,8 @@ IDN 0 aon dc 0 ac 0
 XRD 0 aop_rd aon_rd tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
 + t0 t1 t2 t3 t4 t5 amidcoc_rd_network
 XREP vdd 0 vcm ib_rep vgc amidcoc_replica
+* the estimated wires between the cells, as in amidcoc
+XWIRES 0 vgc hi settle_chain aip ain outp outn aop aon vcm amidcoc_wires
 
 * loads
 CLP outp 0 1p
@@ -56,6 +61,11 @@ RLN outn mid 20k
 .include $ROOT/benches/flat_nodeset.inc
 
 .control
+* where the op's stepping fails, ngspice's last resort is a transient from a supply already up;
+* 60 us of it, past the power-up settle pulse, returns the working state rather than the pulse's
+* (benches' notes, the operating point)
+optran 1 1 1 100n 60u 0
+set settle_node = settle
 * 12 gain and range cases, then the settle mode at 0 dB
 set codes = ( 0 1 2 3 4 5 0 1 2 3 4 5 0 )
 set ranges = ( 0 0 0 0 0 0 1 1 1 1 1 1 0 )
@@ -72,6 +82,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13
   alter idp acmag = 0
   alter idn acmag = 0
   ac dec 20 1m 100meg
+  source $ROOT/benches/settle_check.ngs
   let lg_vd = v(aop) - v(aon)
   let lg_vl = v(aop_rd) - v(aon_rd)
   set lg_vplot = $curplot
@@ -82,6 +93,7 @@ foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13
   alter idp acmag = 0.5
   alter idn acmag = -0.5
   ac dec 20 1m 100meg
+  source $ROOT/benches/settle_check.ngs
   * current from A2's outputs through the probe into the Rd network, differential
   let lg_il = -i(vdp) + i(vdn)
   let lg_iinj = 1

@@ -1,6 +1,8 @@
 amidcoc gain bench: gain at 100 kHz from the input pins, every gain and range
 .include cells/amidcoc.spice
 .option num_threads=1
+* the operating point behind each analysis, for benches/settle_check.ngs
+.options keepopinfo
 
 .param code=0 range=0
 
@@ -35,12 +37,18 @@ RLP outp mid 20k
 RLN outn mid 20k
 
 .control
+* where the op's stepping fails, ngspice's last resort is a transient from a supply already up;
+* 60 us of it, past the power-up settle pulse, returns the working state rather than the pulse's
+* (benches' notes, the operating point)
+optran 1 1 1 100n 60u 0
+set settle_node = xdut.settle
 foreach hp 0 1
   foreach c 0 1 2 3 4 5
     alterparam range = $hp
     alterparam code = $c
     reset
     ac lin 1 100k 100k
+    source $ROOT/benches/settle_check.ngs
     let error_db = db(v(outp,outn)/v(inp,inn)) - 6*$c
     echo "error_db = $&error_db"
   end

@@ -42,13 +42,21 @@ B1C d1c 0 V = v(outp,outn)*cos(6.283185307*ftone*time)
 B3S d3s 0 V = v(outp,outn)*sin(3*6.283185307*ftone*time)
 B3C d3c 0 V = v(outp,outn)*cos(3*6.283185307*ftone*time)
 
-.save v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.xa2.tail) v(d1s) v(d1c) v(d3s) v(d3c)
+.save v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.xa2.tail) v(d1s) v(d1c) v(d3s) v(d3c) v(xdut.settle)
 
 .control
+* where the op's stepping fails, ngspice's last resort is a transient from a supply already up;
+* 60 us of it, past the power-up settle pulse, returns the working state rather than the pulse's
+* (benches' notes, the operating point)
+optran 1 1 1 100n 60u 0
 foreach hp 0 1
   alterparam range = $hp
   reset
   tran 50n 250u 0 50n
+  * the transient starts from the operating point, whose settle pulse must be off
+  * (benches/settle_check.ngs says why)
+  let settle_v = v(xdut.settle)[0]
+  echo "settle_v = $&settle_v"
   meas tran h1s integ v(d1s) from=200u to=250u
   meas tran h1c integ v(d1c) from=200u to=250u
   meas tran h3s integ v(d3s) from=200u to=250u

@@ -1,5 +1,8 @@
 amidcoc high-pass bench: corner at every gain and range, tap and injection currents
+.include cells/amidcoc.spice
 .option num_threads=1
+* the operating point behind each analysis, for benches/settle_check.ngs
+.options keepopinfo
 
 .param code=0 range=0
 
@@ -40,6 +43,8 @@ VRDN aon aon_rd 0
 XRD 0 aop_rd aon_rd tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
 + t0 t1 t2 t3 t4 t5 amidcoc_rd_network
 XREP vdd 0 vcm ib_rep vgc amidcoc_replica
+* the estimated wires between the cells, as in amidcoc
+XWIRES 0 vgc hi settle aip ain outp outn aop aon vcm amidcoc_wires
 
 * loads
 CLP outp 0 1p
@@ -50,6 +55,11 @@ RLN outn mid 20k
 .include $ROOT/benches/flat_nodeset.inc
 
 .control
+* where the op's stepping fails, ngspice's last resort is a transient from a supply already up;
+* 60 us of it, past the power-up settle pulse, returns the working state rather than the pulse's
+* (benches' notes, the operating point)
+optran 1 1 1 100n 60u 0
+set settle_node = settle
 let lows = vector(6)
 let highs = vector(6)
 foreach hp 0 1
@@ -58,6 +68,7 @@ foreach hp 0 1
     alterparam code = $c
     reset
     ac dec 40 20 1meg
+    source $ROOT/benches/settle_check.ngs
     let h = db(v(outp,outn)/v(inp,inn))
     * the curve for the datasheet (gain_r<range>_c<code>.data in the run folder; scripts/plots.py)
     wrdata gain_r{$hp}_c{$c}.data h

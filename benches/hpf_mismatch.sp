@@ -1,6 +1,8 @@
 amidcoc high-pass mismatch bench: corner at 30 dB in both ranges
 .include cells/amidcoc.spice
 .option num_threads=1
+* the operating point behind each analysis, for benches/settle_check.ngs
+.options keepopinfo
 
 .param code=0 range=0
 
@@ -35,11 +37,17 @@ RLP outp mid 20k
 RLN outn mid 20k
 
 .control
+* where the op's stepping fails, ngspice's last resort is a transient from a supply already up;
+* 60 us of it, past the power-up settle pulse, returns the working state rather than the pulse's
+* (benches' notes, the operating point)
+optran 1 1 1 100n 60u 0
+set settle_node = xdut.settle
 alterparam code = 5
 foreach hp 0 1
   alterparam range = $hp
   reset
   ac dec 20 100 200k
+  source $ROOT/benches/settle_check.ngs
   let h = db(v(outp,outn)/v(inp,inn))
   meas ac pass find h at=100k
   let edge = pass - 3

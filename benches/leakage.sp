@@ -7,6 +7,12 @@ amidcoc leakage bench: each side's leakage into X and its chain resistance, 30 d
 * nominal devices: the offset bench draws the mismatch. Run with it, the chains' own mismatch
 * moved the two sides' leakage apart by at most 0.015 nA at fast_hot in 30 samples.
 
+* No shunts: the configuration's 300 GOhm from every node to ground draws about 2 pA from each
+* node of the 100-unit chains, a third of their gate current, so this bench takes them away (a
+* later .options wins). Its operating points may then need ngspice's fallback; each checks that
+* the settle pulse is off.
+.options rshunt=1e30
+
 VDD vdd 0 {vdd}
 VMID mid 0 {vdd/2}
 IBIAS vdd ibias 10u
@@ -41,6 +47,8 @@ RLN outn mid 20k
 
 .control
 op
+let settle_v = v(xdut.settle)
+echo "settle_v = $&settle_v"
 * Each side's leakage into X (the chain's gate current, less A2's) is its drop over its own
 * chain, whose resistance is measured with +-0.1 nA (the offset loop holds X, so the output
 * moves). The kit's gate current has no local mismatch, and these devices are nominal, so the two

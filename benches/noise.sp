@@ -50,8 +50,16 @@ RTA aint mid 10meg
 ITT tp5t aipt dc 10u
 
 .control
+* where the op's stepping fails, ngspice's last resort is a transient from a supply already up;
+* 60 us of it, past the power-up settle pulse, returns the working state rather than the pulse's
+* (benches' notes, the operating point)
+optran 1 1 1 100n 60u 0
 set num_threads=1
 op
+* the settle pulse must be off at the operating point (benches/settle_check.ngs says why); the
+* analyses below start from the same circuit and sources
+let settle_v = v(xdut.settle)
+echo "settle_v = $&settle_v"
 let ron_tap_ohm = (v(aipt)-v(tp5t))/10u
 echo "ron_tap_ohm = $&ron_tap_ohm"
 

@@ -1,5 +1,8 @@
 amidcoc OTA loops at 0 dB: differential through the gain network, common mode through the CMFB
+.include cells/amidcoc.spice
 .option num_threads=1
+* the operating point behind each analysis, for benches/settle_check.ngs
+.options keepopinfo
 
 .param code=0 range=0
 
@@ -36,6 +39,8 @@ XC0 xp xn aop aon 0 amidcoc_c0
 XRD 0 aop aon tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
 + t0 t1 t2 t3 t4 t5 amidcoc_rd_network
 XREP vdd 0 vcm ib_rep vgc amidcoc_replica
+* the estimated wires between the cells, as in amidcoc
+XWIRES 0 vgc hi settle aip ain outp outn aop aon vcm amidcoc_wires
 
 * differential break: V(outp) - V(otap) is the injected voltage, currents go into the OTA side
 VDP outp otap dc 0 ac 0
@@ -44,7 +49,8 @@ IDP 0 otap dc 0 ac 0
 IDN 0 otan dc 0 ac 0
 
 * common-mode break across the OTA's CMFB gate resistor, between SENSE and the pair's gate; the
-* resistor then carries only a current that circulates through the source, so the break is exact
+* source shorts that resistor, so the loop measured leaves out its pole with the CMFB pair's gate
+* (near 1 GHz), which would take atan(fc/1 GHz) off the margin at the crossover fc
 VCB xota.senseg xota.sense dc 0 ac 0
 ICB 0 xota.sense dc 0 ac 0
 
@@ -76,13 +82,20 @@ RU2 tn2t mid 10meg
 RU3 tn3t mid 10meg
 RU4 tn4t mid 10meg
 RU5 tn5t mid 10meg
-* 10 uA each, AIP through the tap switch to TP0 and TN0 through the shunt to TP0
+* 10 uA each: AIP through the tap switch to TP0, and across the shunt switch S0 at the middle of
+* its shunt (the shunts sit across the OTA's inputs, so a current from tap to tap would cross both
+* tap switches too)
 ITT tp0t aipt dc 10u
-IST tp0t tn0t dc 10u
+IST xgt.smp0 xgt.smn0 dc 10u
 
 .include $ROOT/benches/flat_nodeset.inc
 
 .control
+* where the op's stepping fails, ngspice's last resort is a transient from a supply already up;
+* 60 us of it, past the power-up settle pulse, returns the working state rather than the pulse's
+* (benches' notes, the operating point)
+optran 1 1 1 100n 60u 0
+set settle_node = settle
 set num_threads=1
 op
 let ron_tap_ohm = (v(aipt)-v(tp0t))/10u
@@ -94,6 +107,7 @@ echo "ron_shunt_ohm = $&ron_shunt_ohm"
 alter vdp acmag = 0.5
 alter vdn acmag = -0.5
 ac dec 40 0.01 1g
+source $ROOT/benches/settle_check.ngs
 let lg_vd = v(otap)-v(otan)
 let lg_vl = v(outp)-v(outn)
 set lg_vplot = $curplot
@@ -104,6 +118,7 @@ alter vdn acmag = 0
 alter idp acmag = 0.5
 alter idn acmag = -0.5
 ac dec 40 0.01 1g
+source $ROOT/benches/settle_check.ngs
 let lg_il = i(vdn)-i(vdp)
 let lg_iinj = 1
 source $ROOT/benches/loop_gain.ngs
@@ -122,6 +137,7 @@ alter idp acmag = 0
 alter idn acmag = 0
 alter vcb acmag = 1
 ac dec 40 0.01 1g
+source $ROOT/benches/settle_check.ngs
 let lg_vd = v(xota.sense)
 let lg_vl = v(xota.senseg)
 set lg_vplot = $curplot
@@ -130,6 +146,7 @@ set lg_vplot = $curplot
 alter vcb acmag = 0
 alter icb acmag = 1
 ac dec 40 0.01 1g
+source $ROOT/benches/settle_check.ngs
 let lg_il = -i(vcb)
 let lg_iinj = 1
 source $ROOT/benches/loop_gain.ngs

@@ -1,5 +1,8 @@
 amidcoc replica loop in the whole stage: phase margin, VGC and the chain resistance
+.include cells/amidcoc.spice
 .option num_threads=1
+* the operating point behind each analysis, for benches/settle_check.ngs
+.options keepopinfo
 
 .param code=0 range=0
 
@@ -36,6 +39,8 @@ XC0 xp xn aop aon 0 amidcoc_c0
 XRD 0 aop aon tp0 tp1 tp2 tp3 tp4 tp5 tn0 tn1 tn2 tn3 tn4 tn5
 + t0 t1 t2 t3 t4 t5 amidcoc_rd_network
 XREP vdd 0 vcm ib_rep vgc amidcoc_replica
+* the estimated wires between the cells, as in amidcoc
+XWIRES 0 vgc hi settle aip ain outp outn aop aon vcm amidcoc_wires
 
 * loads
 CLP outp 0 1p
@@ -62,6 +67,11 @@ XRGCOPY rga rgb 0 rppd w=1u l=7.5u b=0
 .include $ROOT/benches/flat_nodeset.inc
 
 .control
+* where the op's stepping fails, ngspice's last resort is a transient from a supply already up;
+* 60 us of it, past the power-up settle pulse, returns the working state rather than the pulse's
+* (benches' notes, the operating point)
+optran 1 1 1 100n 60u 0
+set settle_node = settle
 set num_threads=1
 
 * find the operating point
@@ -78,6 +88,7 @@ echo "xrg_ohm = $&rg"
 let jv = 1/$rg
 alter IZV acmag = $&jv
 ac dec 40 0.01 1g
+source $ROOT/benches/settle_check.ngs
 let lg_vd = v(xrep.va)
 let lg_vl = v(xrep.va) + 1
 set lg_vplot = $curplot
@@ -86,6 +97,7 @@ set lg_vplot = $curplot
 alter IZV acmag = 0
 alter IZI acmag = 1
 ac dec 40 0.01 1g
+source $ROOT/benches/settle_check.ngs
 let lg_il = (v(xrep.va) - v(vgc))/$rg
 let lg_iinj = 1
 source $ROOT/benches/loop_gain.ngs

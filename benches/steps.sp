@@ -42,12 +42,20 @@ IHN 0 outn PWL(0 0 54u 0 54.01u 0.5m 55u 0.5m 55.01u 0)
 
 BOC oc 0 V = (v(outp)+v(outn))/2
 BOD od 0 V = v(outp,outn)
-.save v(oc) v(od)
+.save v(oc) v(od) v(xdut.settle)
 .tran 5n 62u 0 5n
 
 .control
+* where the op's stepping fails, ngspice's last resort is a transient from a supply already up;
+* 60 us of it, past the power-up settle pulse, returns the working state rather than the pulse's
+* (benches' notes, the operating point)
+optran 1 1 1 100n 60u 0
 set num_threads=1
 run
+* the transient starts from the operating point, whose settle pulse must be off
+* (benches/settle_check.ngs says why)
+let settle_v = v(xdut.settle)[0]
+echo "settle_v = $&settle_v"
 
 * The output common mode before each event is the reference; a step or pulse is settled when the
 * common mode stays within 1 mV of it (the common-mode loop holds it at VCM), and the differential

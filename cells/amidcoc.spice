@@ -23,4 +23,25 @@ XRD VSS AOP AON TP0 TP1 TP2 TP3 TP4 TP5 TN0 TN1 TN2 TN3 TN4 TN5
 * chain gate bias
 XREP VDD VSS VCM IB_REP VGC amidcoc_replica
 
+* the wires between the cells, estimated (below)
+XWIRES VSS VGC HI SETTLE AIP AIN OUTP OUTN AOP AON VCM amidcoc_wires
+
 .ends amidcoc
+
+* The wires between the cells. Every cell is drawn and extracted alone; the stage's top level is not
+* drawn yet, so the lines that join the cells carry the estimated wire loads that the cells'
+* schematics carried before they were drawn (the kit's cparasitic): the chains' gate line and its
+* control lines, the OTA's inputs and outputs, A2's outputs into the Rd strings, and VCM to the OTA,
+* A2 and the replica. The benches that repeat amidcoc's instance list instantiate it too.
+.subckt amidcoc_wires VSS VGC HI SETTLE AIP AIN OUTP OUTN AOP AON VCM
+XCWVGC VGC VSS cparasitic c=100f
+XCWHI HI VSS cparasitic c=20f
+XCWSET SETTLE VSS cparasitic c=50f
+XCWAIP AIP VSS cparasitic c=30f
+XCWAIN AIN VSS cparasitic c=30f
+XCWOP OUTP VSS cparasitic c=40f
+XCWON OUTN VSS cparasitic c=40f
+XCWAOP AOP VSS cparasitic c=30f
+XCWAON AON VSS cparasitic c=30f
+XCWVCM VCM VSS cparasitic c=50f
+.ends amidcoc_wires

@@ -28,8 +28,12 @@ XMP3 IB_REP PGATE VDD VDD sg13_lv_pmos w=64u l=2u ng=8 ad=18.6p as=18.6p pd=132.
 * 120 kOhm each, 5 uA at 1.2 V; two equal halves for an exact VDD/2
 XRV1 VDD VCM VSS rppd w=1u l=464u b=0
 XRV2 VCM VSS VSS rppd w=1u l=464u b=0
-* 4 pF: 0.24 us with the divider, far below the CMFB loops' bandwidth
-XCV VCM VSS cap_cmim w=52u l=52u
+* 4 pF: 0.24 us with the divider, far below the CMFB loops' bandwidth; four units of 26 um a side
+* (the kit's generator stops at 30 um), drawn as a 2 x 2 block
+XCV1 VCM VSS cap_cmim w=26u l=26u
+XCV2 VCM VSS cap_cmim w=26u l=26u
+XCV3 VCM VSS cap_cmim w=26u l=26u
+XCV4 VCM VSS cap_cmim w=26u l=26u
 
 * settle timer
 * RAMP follows VDD up through XCS while the supply ramp is fast, and XMPU holds it at VDD while the
@@ -37,8 +41,12 @@ XCV VCM VSS cap_cmim w=52u l=52u
 * sink discharges it, so the delay counts from the end of the ramp for every ramp from 10 us to 1 ms.
 * The detector works from a supply of 0.5 V (fast_hot) to 0.9 V (slow_cold); below that, on ramps
 * slower than about 50 us, SETTLE may drop out until the supply reaches it, and then holds to the end.
-* 1.66 pF: about 21 us from VDD to the trip point at 52 nA, after the detector's release of 1 to 6 us
-XCS RAMP VDD cap_cmim w=33.3u l=33.3u
+* 1.66 pF: about 21 us from VDD to the trip point at 52 nA, after the detector's release of 1 to 6 us;
+* four units of 16.65 um a side, the area of the 33.3 um plate, drawn as a 2 x 2 block
+XCS1 RAMP VDD cap_cmim w=16.65u l=16.65u
+XCS2 RAMP VDD cap_cmim w=16.65u l=16.65u
+XCS3 RAMP VDD cap_cmim w=16.65u l=16.65u
+XCS4 RAMP VDD cap_cmim w=16.65u l=16.65u
 * one finger of XMP0: 1.25 uA
 XMP4 TD PGATE VDD VDD sg13_lv_pmos w=8u l=2u ng=1 ad=2.32p as=2.32p pd=16.6u ps=16.6u
 * The diode and the sink are both stacks of five 2 um long devices in 1 um fingers, 25 fingers
@@ -85,8 +93,12 @@ XMPI SLOW PGATE VDD VDD sg13_lv_pmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u p
 * a finger of the matched diode XMER. Every node carries a current at DC: XMED carries IP, D sits
 * below DR by n kT/q ln(1.6), 12 to 18 mV, plus XMC4's 5 to 7 mV of offset, and SLOW is high. A 1 ms
 * ramp adds 3.9 to 4.8 nA, 2.3 to 2.8 IP, and puts D 19 to 27 mV above DR, less that offset.
-* 4 pF: a 1 ms ramp's slope current well over IP, which sits well above the nodes' leakage
-XCD X VDD cap_cmim w=52u l=52u
+* 4 pF: a 1 ms ramp's slope current well over IP, which sits well above the nodes' leakage; four
+* units of 26 um a side, drawn as a 2 x 2 block
+XCD1 X VDD cap_cmim w=26u l=26u
+XCD2 X VDD cap_cmim w=26u l=26u
+XCD3 X VDD cap_cmim w=26u l=26u
+XCD4 X VDD cap_cmim w=26u l=26u
 * common gate, body on its source: W/L of 4 in weak inversion, the widest that still draws under
 * IP at Vsg = 0 at fast_hot
 XM1 D A X X sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
@@ -129,10 +141,5 @@ XMP5 TRIP RAMP VDD VDD sg13_lv_pmos w=0.6u l=2u ng=1 ad=0.174p as=0.174p pd=1.78
 * drives the settle bypass gates of both chains and their line
 XMN3 SETTLE TRIP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMP6 SETTLE TRIP VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-
-* wire loads
-XCP1 PGATE VSS cparasitic c=20f
-XCP2 VCM VSS cparasitic c=50f
-XCP3 SETTLE VSS cparasitic c=30f
 
 .ends amidcoc_bias

@@ -38,8 +38,7 @@ XMDN3 DN3 T3 TN3 VSS sg13_lv_nmos w=50u l=1u ng=5 ad=15p as=15p pd=101u ps=101u
 XMDN4 DN4 T4 TN4 VSS sg13_lv_nmos w=50u l=1u ng=5 ad=15p as=15p pd=101u ps=101u
 XMDN5 DN5 T5 TN5 VSS sg13_lv_nmos w=50u l=1u ng=5 ad=15p as=15p pd=101u ps=101u
 
-* wire loads
-XCWP AOP VSS cparasitic c=30f
-XCWN AON VSS cparasitic c=30f
+* wire loads: the lines from A2's outputs (AOP, AON) are estimated in amidcoc_wires
+* (cells/amidcoc.spice), with the other lines between the cells
 
 .ends amidcoc_rd_network

@@ -18,11 +18,12 @@ XMSC VA IBN SC VSS sg13_lv_nmos w=6u l=2u ng=3 ad=1.74p as=1.74p pd=13.7u ps=13.
 
 * reference bridge
 * Every resistor is one unit (rppd 1u x 63.64u, 16.52 kOhm), so each ratio is exact. RR is two
-* units and MR1 ten chain devices in parallel, so Rc = 100 * 10 * RR. The unit is 1.4% short of
-* 16.75 kOhm because MR1's chord resistance at +-20 mV reads below its small-signal value, and Rc
-* comes out at 33.5 MOhm at typical. The dividers put the centre of MR1 at VDD/2 with VDD/29 across
-* it (41 mV at 1.2 V), and the middle of RR is tied to VCM, so MR1 sits at VCM whatever the
-* mismatch between this divider and the one in the bias cell.
+* units and MR1 ten chain devices in parallel, so Rc = 92 * 10 * RR (the chain's 92 units). The
+* unit is 1.4% short of 16.75 kOhm because MR1's chord resistance at +-20 mV reads below its
+* small-signal value. Rc comes out at 30.1 MOhm at typical in the low range and 3.3 MOhm in the
+* high range (replica_loop, from +-0.1 and +-1 nA into XP). The dividers put the centre of MR1 at
+* VDD/2 with VDD/29 across it (41 mV at 1.2 V), and the middle of RR is tied to VCM, so MR1 sits
+* at VCM whatever the mismatch between this divider and the one in the bias cell.
 * upper divider, 11 units
 XRA1 VDD A1 VSS rppd w=1u l=63.64u b=0
 XRA2 A1 A2 VSS rppd w=1u l=63.64u b=0
@@ -93,10 +94,13 @@ XMPB O1 D1 VDD VDD sg13_lv_pmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.5
 * six loads wide at 6 uA: low Vdsat, so VA reaches VDD - 0.1 V at slow_cold
 XMPO VA O1 VDD VDD sg13_lv_pmos w=24u l=2u ng=6 ad=6.96p as=6.96p pd=51.5u ps=51.5u
 * Miller capacitor and zero resistor
-* 2.4 pF: loop crossover 0.3 to 1.3 MHz, well below the pole of the gate load
-XCC O1 CZ cap_cmim w=40u l=40u
-* bottom plate, about 6% of the capacitor
-XCCP CZ VSS cparasitic c=0.15p
+* 2.4 pF: loop crossover 0.3 to 1.3 MHz, well below the pole of the gate load. Four units of
+* 20 um a side (the kit's generator stops at 30 um), drawn as a 2 x 2 block. The wire load that
+* stood here (0.15 pF on CZ) is gone: the drawn cell's extraction gives CZ 34 fF, 23 fF of it to VSS
+XCC1 O1 CZ cap_cmim w=20u l=20u
+XCC2 O1 CZ cap_cmim w=20u l=20u
+XCC3 O1 CZ cap_cmim w=20u l=20u
+XCC4 O1 CZ cap_cmim w=20u l=20u
 * 15 kOhm, about 2.5/gm of XMPO: the zero sits in the left half plane
 XRZ CZ VA VSS rppd w=1u l=58u b=0
 

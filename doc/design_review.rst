@@ -208,3 +208,72 @@ not built yet says so, and that part stands in ``signoff/pending``.
        are in the design notes.
      - Every locked row of ``signoff/amidcoc.toml`` at every corner, with the OTA, A2 and C0
        extracted.
+
+Review of the second landing
+----------------------------
+
+The review of the landing of issues 6 and 7 (commit fb3acad) raised these cases; each was shown by
+a run on that commit's sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - A plain testbench (no nodeset, no shunts) at fast_cold, GAIN 5, HPSEL 1, falls back to
+       ngspice's transient op and returns with SETTLE high: corner 61.3 kHz, gain 3.74 dB low.
+       Every op in CI went through failed Newton and gmin stepping.
+     - serious
+     - Three recorded attempts at an op by Newton alone (design notes, review of the second
+       landing): the kit's own standard cells fail it at fast_cold, so it stays open in
+       ``signoff/pending`` with its iteration counts. The 300 GOhm shunts stay, now a user
+       instruction of the datasheet; ``gminsteps=0`` goes straight to the source stepping that
+       finds the op; the nodeset include is dropped from the stage benches.
+     - ``plain_op`` at every corner, GAIN 0 and 5, both ranges, no nodeset, the configuration's
+       options: rows ``plain_op_fallback``, ``plain_op_settle`` and ``plain_op_newton`` (pending),
+       with each case's Newton iterations. Every bench that starts from the stage's op prints
+       ``settle_v`` with a row ``settle_off_*``.
+   * - The shunts hide about 30% of the leakage into X (0.403 nA a side at fast_hot without them
+       against 0.284 nA with them).
+     - minor
+     - ``leakage`` runs without shunts (``.options rshunt=1e30``); the offset budget, README and
+       datasheet take its figure.
+     - ``leakage`` at every corner (stretch row ``x_leakage``).
+   * - The low range's corner sat off centre under mismatch: 6.8% above the 0.6 kHz floor and 31%
+       under the 1.5 kHz ceiling.
+     - minor
+     - The chain has 92 units a side, 8 fewer in the part that the range bypass shorts. The high
+       range's spread under mismatch (about 1.85 to one) is wider than the 1.848 that a 15% margin
+       at both ends allows, so the high range cannot keep 15% at fast_cold by centring alone.
+     - ``hpf``, ``hpf_mismatch`` (30 samples, every corner) and ``model``.
+   * - No planted fault moves a figure of the model: ``bypass_tap`` failed ``hp_corner_high``, a
+       transistor figure.
+     - serious
+     - The command bench ``model_corners`` prints the model's own corners with its parameters
+       taken from the blocks at the corner (rows ``model_corner_low``, ``model_corner_high``);
+       ``bypass_tap``, planted in the chain's schematic and layout script, now fails
+       ``model_corner_high``. The README's sentence is corrected.
+     - The fault ``bypass_tap`` in ``signoff run signoff/amidcoc.toml``.
+   * - The residual offset ran only on extracted cells; the specification judges it on schematic
+       transistors too.
+     - serious
+     - ``signoff/amidcoc_schematic.toml`` runs ``offset`` with every cell on its schematic, 30
+       samples at every corner (row ``residual_offset_schematic``).
+     - ``signoff run signoff/amidcoc_schematic.toml`` in CI.
+   * - The benches' notes said ``hpf_mismatch`` runs 0 and 30 dB; the model bench fixed ``ron_rd``,
+       ``rsh*``, ``ron_tap``, ``vhead`` and ``sr`` at typical values; ``ota_loop`` called its CMFB
+       probe exact; A2's loads and output devices are mirrored, not common-centroid, and its
+       extracted coupling onto X is asymmetric (IBN to VIM 1.74 fF, to VIP 0.45 fF).
+     - minor
+     - The notes say 30 dB alone. ``model_networks`` measures the tap switch and the five shunts at
+       the corner; ``ron_rd`` (the share of the measured Rd path that the model gives the switch),
+       ``vhead`` and ``sr`` (large transients only) stay nominal, as the model bench says. The
+       probe's note now says what it leaves out (the gate resistor's pole near 1 GHz). IBN carries
+       only the bias: a disturbance on it reaches X through the 1.29 fF difference against X's
+       Miller capacitance C0·(1 + A2), about 20 nF, a part in 1e7. A2's mirrored loads cancel no
+       gradient across its axis; the offset row draws only random mismatch, so a gradient's share
+       is not simulated (open in the README's known weaknesses); A2 was not redrawn.
+     - ``model`` and ``model_corners`` at every corner; the benches' notes.

@@ -51,11 +51,11 @@ module amidcoc_model(VDD, VSS, INP, INN, OUTP, OUTN, T0, T1, T2, T3, T4, T5, S0,
     parameter real rd3 = 1678.9 from (0:inf);
     parameter real rd4 = 918.3 from (0:inf);
     // differential shunts, with their switches (Ohm)
-    parameter real rsh0 = 1602.7 from (0:inf);
-    parameter real rsh1 = 2240.3 from (0:inf);
-    parameter real rsh2 = 2966.6 from (0:inf);
-    parameter real rsh3 = 4070.0 from (0:inf);
-    parameter real rsh4 = 7175.6 from (0:inf);
+    parameter real rsh0 = 1643.4 from (0:inf);
+    parameter real rsh1 = 2302.4 from (0:inf);
+    parameter real rsh2 = 3075.8 from (0:inf);
+    parameter real rsh3 = 4325.0 from (0:inf);
+    parameter real rsh4 = 7889.4 from (0:inf);
     // switches: on resistance of a tap and an injection switch, off conductance of every switch
     parameter real ron_tap = 220 from (0:inf);
     parameter real ron_rd = 175 from (0:inf);
@@ -150,12 +150,8 @@ module amidcoc_model(VDD, VSS, INP, INN, OUTP, OUTN, T0, T1, T2, T3, T4, T5, S0,
         I(AIP, VSS) <+ V(AIP, VSS) * goff;
         I(AIN, VSS) <+ V(AIN, VSS) * goff;
 
-        // differential shunts between the tap nodes, none at 30 dB
-        I(TP0, TN0) <+ V(TP0, TN0) * (s0 / rsh0 + goff);
-        I(TP1, TN1) <+ V(TP1, TN1) * (s1 / rsh1 + goff);
-        I(TP2, TN2) <+ V(TP2, TN2) * (s2 / rsh2 + goff);
-        I(TP3, TN3) <+ V(TP3, TN3) * (s3 / rsh3 + goff);
-        I(TP4, TN4) <+ V(TP4, TN4) * (s4 / rsh4 + goff);
+        // differential shunts across the OTA's inputs, behind the tap switches, none at 30 dB
+        I(AIP, AIN) <+ V(AIP, AIN) * (s0 / rsh0 + s1 / rsh1 + s2 / rsh2 + s3 / rsh3 + s4 / rsh4 + goff);
 
         // OTA: VIP = AIN, VIM = AIP; tap P drives the inverting input, the P string ends at OUTP
         vid = V(AIN, AIP) + vos1;
@@ -164,7 +160,7 @@ module amidcoc_model(VDD, VSS, INP, INN, OUTP, OUTN, T0, T1, T2, T3, T4, T5, S0,
         V(OUTP, VSS) <+ vcm + V(VOD, VSS) / 2;
         V(OUTN, VSS) <+ vcm - V(VOD, VSS) / 2;
 
-        // chain: low range, high range (a tenth), settle bypass (a hundredth)
+        // chain: low range (92 units), high range (the last 10), settle bypass (the last one)
         gc = (1 - st) * ((1 - hi) / rc_low + hi / rc_high) + st / rc_settle;
         // the bypassed devices sit at the ends; the active fraction carries its share of c_chain
         fa = 1 / (gc * rc_low);

@@ -40,3 +40,26 @@ proc model_hp_error {model transistors} {
     }
     return $worst
 }
+
+# ngspice's start-up file in a command bench's run folder: one thread, the kit's compiled devices,
+# and any further OSDI files (the model)
+proc bench_spiceinit {dir {extra {}}} {
+    set kit $::env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+    set fh [open $dir/.spiceinit w]
+    puts $fh "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10"
+    foreach lib {mosvar psp103 psp103_nqs r3_cmc} { puts $fh "osdi $kit/$lib.osdi" }
+    foreach osdi $extra { puts $fh "osdi $osdi" }
+    close $fh
+}
+
+# what ngspice's log of one operating point says of how it was reached: a dict of iterations
+# (rusage totiter, which the deck must print), stepped (1 if gmin or source stepping ran) and
+# fallback (1 if the transient op ran); an error if the iteration count is missing
+proc op_route {log} {
+    if {![regexp {Total iterations = (\d+)} $log -> iterations]} {
+        error "op: no iteration count (rusage totiter) in the log"
+    }
+    set stepped [regexp {gmin stepping|source stepping} $log]
+    set fallback [regexp {Transient op started} $log]
+    return [dict create iterations $iterations stepped $stepped fallback $fallback]
+}

@@ -455,8 +455,8 @@ lappend d "until it stays within +-1 mV of the final value. The specification's 
 lappend d "step shifts the output by the change of gain times the input offset, gives the *expected*"
 lappend d "kick: the nominal gain times the offset at the input pins, after the step less before (the"
 lappend d "pins' offset changes with the shunt), negative for a rising gain as the stage inverts. *Tau* is"
-lappend d "settling over ln(|kick| / 1 mV), to set beside the time constant of the range (about 185 us"
-lappend d "in the low range, a tenth of it in the high). No limit of the specification applies to the"
+lappend d "settling over ln(|kick| / 1 mV), to set beside the time constant of the range (the low"
+lappend d "range's is 9.2 times the high range's: 92 chain units against 10). No limit of the specification applies to the"
 lappend d "kick or its settling; the final offset is judged against the residual offset limit."
 lappend d ""
 set step_names {gain_low {0 -> 30 dB, low range} gain_high {0 -> 30 dB, high range} hpsel {HPSEL low -> high, 30 dB}}

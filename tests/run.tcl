@@ -154,5 +154,21 @@ report figures_count [catch {model_need $figures ra_ohm 6}] "two values of ra_oh
 report figures_missing [catch {model_need $figures rd_ohm 6}] "a missing rd_ohm passed"
 report figures_garbled [catch {model_figures "rt_ohm = 3.2.1"}] "a garbled number passed"
 
+puts "tests: how an operating point was reached, from ngspice's log"
+foreach {label log iterations stepped fallback} {
+    route_newton "Using SPARSE 1.3 as Direct Linear Solver\nTotal iterations = 23\nsettle_v = 5.7e-08" 23 0 0
+    route_source "Note: Starting source stepping\nNote: Source stepping completed\nTotal iterations = 746" 746 1 0
+    route_gmin "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\nTotal iterations = 336" 336 1 0
+    route_fallback "Note: Starting dynamic gmin stepping\nWarning: Dynamic gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\nTotal iterations = 7956" 7956 1 1
+} {
+    if {[catch {op_route [subst -nocommands -novariables $log]} got]} {
+        report $label 0 $got
+    } else {
+        set want [dict create iterations $iterations stepped $stepped fallback $fallback]
+        report $label [expr {$got eq $want}] "got {$got}, expected {$want}"
+    }
+}
+report route_missing [catch {op_route "Note: Starting source stepping\nsettle_v = 0"}] "a log without the iteration count passed"
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

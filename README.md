@@ -15,11 +15,11 @@ high-pass corner Rb/(2π·C0·Rc·Rd)·A2/(1 + A2) does not move with gain. HPSE
                  |     |
              [amidcoc_ctrl]--------- tap, shunt and range enables
                  |
- INP o--Ra_k--+--(tap switch)--+                          +--Rb_k--o OUTP --+--Rc chain--+ XP
+ INP o--Ra_k--+--(tap switch)--+ AIP                      +--Rb_k--o OUTP --+--Rc chain--+ XP
               |                |  [ amidcoc_ota ]         |                 |            |
-           R_sh,k              |  2-stage Miller, CMFB    |                 |   C0 (Miller)
+              |             R_sh,k 2-stage Miller, CMFB   |                 |   C0 (Miller)
               |                |                          |                 |  [ A2, CMFB ]
- INN o--Ra_k--+--(tap switch)--+                          +--Rb_k--o OUTN   |            |
+ INN o--Ra_k--+--(tap switch)--+ AIN                      +--Rb_k--o OUTN   |            |
               ^                                                             |            |
               +---- Rd_k (copy of Rb_k), into the tap node <---- A2 outputs +------------+
  [amidcoc_bias: IBIAS mirror, VCM, settle pulse]     [amidcoc_replica: MR1 against RR -> VGC]
@@ -85,21 +85,37 @@ power-up and gain-step settling and the correctable offset; at slow_cold the mod
 
 ## Known weaknesses
 
-- **Operating point.** With the OTA and A2 extracted, some operating points of the stage at
-  slow_cold reached no DC solution with 1 TOhm shunts, and ngspice's transient-op fallback returned
-  with the settle pulse on. With 300 GOhm no case fell back in the last two CI runs or the
-  crossings run, but the cause in Newton's iteration is not found (`doc/benches.md`).
-- **Stretch rows missed.** HD3 at 200 kHz reads 48.1 dB at fast_cold in the low range (at least 50);
-  the leakage into X reads 0.284 nA a side at fast_hot against the plan's 0.2 nA. Neither gates.
-- **Leakage difference at X.** The kit's gate current has no local mismatch, so the offset row
-  does not contain it; the offset budget in `doc/design_notes.md` adds 0.8 mV for a 10% difference.
+- **Operating point.** ngspice reaches the stage's operating point only by stepping its sources:
+  Newton's first attempt from the default start fails at every corner, and at fast_cold even for
+  each block alone and for the kit's standard cells of the decoder (`plain_op`, row
+  `plain_op_newton` in `signoff/pending`). Without 300 GOhm shunts on every node
+  (`.options rshunt=3e11`, a user instruction of the datasheet) the stepping fails at fast_cold
+  and ngspice's fallback returns the power-up state (settle pulse on, corner 61 kHz). With the
+  shunts and a nodeset of the working state, a mismatch sample at fast_cold still falls back now
+  and then (1 of 30 in a run of `hpf_mismatch`); the AC benches give the fallback 60 us, past the
+  settle pulse, and every bench that starts from an op has a row on the settle pulse there
+  (`doc/benches.md`).
+- **Gain and Rd networks not drawn.** A first cut from short unit resistors made the stage's
+  operating point more fragile and 1.8 times as slow per iteration; both networks stay on their
+  schematics (`signoff/pending`, design notes). The top level is not drawn either: the wires
+  between the cells carry estimated loads (`amidcoc_wires`).
+- **High range's centring.** Under mismatch the high range's corner at fast_cold comes within 15%
+  of its 15 kHz ceiling (12.76 to 12.89 kHz in two runs of 30 samples); its spread is wider than
+  centring can fit (`signoff/pending`).
+- **Stretch rows missed.** HD3 at 200 kHz reads below its 50 dB at fast_cold in the low range;
+  the leakage into X exceeds the plan's 0.2 nA at fast_hot. Neither gates (results above).
+- **Leakage difference at X.** The kit's gate current has no local mismatch, so the offset row does
+  not contain it; the offset budget in `doc/design_notes.md` adds 10% of the leakage times Rc.
+- **A2's layout.** Its first-stage loads and output devices are mirrored about the cell's axis, not
+  common-centroid, so a gradient across the axis is not cancelled; the offset row draws only random
+  mismatch.
 - **Settle pulse.** Its slope detector is off below 0.5 to 0.9 V of supply, supply ripple faster
   than about 0.3 mV/us during a ramp holds the pulse on (no bench), and its mismatch is not
   simulated.
 - **Model.** The model's OTA slews at tens of mV/us, far below the transistors, so its large steps
   build up over microseconds; it has no switch charge injection and no nonlinearity of the signal
   chain, and 1 ns edges on its control lines can stop a transient (`doc/model_records.md`).
-- **CI time** is over the 30 minute aim (above).
+- **CI time** is over the 30 minute aim (below).
 
 ## Setting up and testing a fresh machine
 
@@ -137,15 +153,15 @@ A2, and the mismatch benches `offset` and `hpf_mismatch` take 45% of the rows' C
 
 | Cell | File | Contents |
 |---|---|---|
-| amidcoc | `cells/amidcoc.spice` | instances only |
+| amidcoc | `cells/amidcoc.spice` | instances, and the estimated loads of the wires between them (`amidcoc_wires`) until the top level is drawn |
 | amidcoc_ota | `cells/amidcoc_ota.spice` | two-stage fully differential Miller OTA with continuous-time CMFB; drawn by `scripts/layout_ota.tcl`, 93.6 x 295.9 um (27,681 um2) |
 | amidcoc_dcoc_amp | `cells/amidcoc_dcoc_amp.spice` | A2, fully differential two-stage Miller amplifier with CMFB; drawn by `scripts/layout_a2.tcl`, 88.7 x 181.8 um (16,136 um2) |
 | amidcoc_c0 | `cells/amidcoc_c0.spice` | the two 5 pF C0 capacitors, eight 20.33 um units a side in a common-centroid 4 x 4 core with a dummy ring; drawn by `scripts/layout_c0.tcl`, 146.9 x 146.9 um (21,574 um2) |
-| amidcoc_gain_network | `cells/amidcoc_gain_network.spice` | the 32 kOhm rppd strings, tap switches and differential shunts |
-| amidcoc_rd_network | `cells/amidcoc_rd_network.spice` | the Rd strings and their switches |
-| amidcoc_rc_chain | `cells/amidcoc_rc_chain.spice` | the triode chains with the range and settle bypasses |
-| amidcoc_replica | `cells/amidcoc_replica.spice` | MR1, RR and the amplifier that sets VGC |
-| amidcoc_bias | `cells/amidcoc_bias.spice` | IBIAS mirror, VCM divider and the power-up settle pulse |
+| amidcoc_rc_chain | `cells/amidcoc_rc_chain.spice` | the triode chains, 92 units a side, with the range and settle bypasses; drawn by `scripts/layout_chain.tcl`, P and N units interleaved, 144.7 x 39.9 um (5,769 um2) |
+| amidcoc_replica | `cells/amidcoc_replica.spice` | MR1 (ten chain units), the rppd bridge with RR and the amplifier that sets VGC; drawn by `scripts/layout_replica.tcl`, 87.1 x 152.6 um (13,285 um2) |
+| amidcoc_bias | `cells/amidcoc_bias.spice` | IBIAS mirror, VCM divider and the power-up settle pulse; drawn by `scripts/layout_bias.tcl`, common-centroid mirrors, 135.5 x 165.8 um (22,465 um2) |
+| amidcoc_gain_network | `cells/amidcoc_gain_network.spice` | the 32 kOhm rppd strings, tap switches and the differential shunts across the OTA's inputs; not drawn yet (`signoff/pending`) |
+| amidcoc_rd_network | `cells/amidcoc_rd_network.spice` | the Rd strings and their switches; not drawn yet (`signoff/pending`) |
 | amidcoc_ctrl | `rtl/amidcoc_ctrl.sv` | gain decoder, synthesised to sg13g2 standard cells at build time |
 | amidcoc_model | `model/amidcoc.va` | Verilog-A model of the stage's analog core, driven by the decoder's lines; compiled by OpenVAF at build time |
 

@@ -10,7 +10,7 @@ digital pins are driven through 1 kOhm. Gains are taken from the input pins.
 | `offset` | operating point at 30 dB, both ranges, 30 mismatch samples a corner | `residual_mv`, `x_minus_out_p_mv`, `x_minus_out_n_mv` |
 | `leakage` | operating point at 30 dB, low range, nominal devices; each chain's resistance from +-0.1 nA | `leak_p_na`, `leak_n_na`, `leak_diff_na`, `rc_low_mohm` |
 | `hpf` | AC at each gain and range | `low_khz`, `high_khz`, `spread_low`, `spread_high`, `tap_share_pct`, `ron_rd_ohm` |
-| `hpf_mismatch` | AC at 0 and 30 dB, both ranges, 30 mismatch samples a corner | `low_khz`, `high_khz` |
+| `hpf_mismatch` | AC at 30 dB, both ranges, 30 mismatch samples a corner | `low_khz`, `high_khz`, `settle_v` |
 | `gain` | AC at 100 kHz at each gain and range | `error_db` |
 | `bandwidth` | AC at 30 dB | `f3db_mhz` |
 | `ota_loop` | OTA loop gain at 0 dB, differential and common mode | `pm_dm_deg`, `pm_cm_deg`, `ron_tap_ohm`, `ron_shunt_ohm` |
@@ -27,6 +27,11 @@ digital pins are driven through 1 kOhm. Gains are taken from the input pins.
 | `ota_headroom` | the OTA as in `ota_block`, operating point; schematic only, for it reads device quantities | each first-stage device's Vds less Vdsat (`*_margin_mv`) |
 | `a2_gain` | A2 alone with its CMFB, opened above a microhertz by a DC servo, 5 pF and 20 kOhm a side | `a0_db`, `gbw_hz` |
 | `c0_cap` | C0's two sides, AC | `c_pf` (each side), `mismatch_pct` |
+| `plain_op` | the stage in a plain testbench (no nodeset, the configuration's options), operating point at GAIN 0 and 5, both ranges (`scripts/plain_op.tcl`) | `op_iterations`, `settle_v` (each case), `stepped_cases`, `fallback_cases` |
+| `model_corners` | the model's high-pass corners with its parameters from the blocks at the corner (`scripts/model_bench.tcl corners`) | `model_low_khz`, `model_high_khz` |
+| `rc_chain_block` | the chain alone, extracted: resistance per unit with the gate 0.4 V above both ends | `rc_unit_kohm` |
+| `replica_block` | the replica alone, extracted: a chain unit at VGC against the bridge's units | `unit_vs_rr_pct` |
+| `bias_block` | the bias cell alone, extracted: each output's current over IBIAS, and the settle pulse after a 10 us ramp | `copy_ratio`, pulse length |
 
 ## Breaking the loops
 
@@ -61,8 +66,9 @@ Two loops read -180 deg at DC, and both are harmless:
   the net that carries the loads, gain network and chain, with an antisymmetric voltage run and an
   antisymmetric current run into the OTA side.
 - `ota_loop`, common mode: a 0 V source across the OTA's 2 kOhm CMFB gate resistor between its
-  SENSE and SENSEG nets. The resistor carries only the current that circulates through the probe,
-  so the break is exact.
+  SENSE and SENSEG nets. The source shorts the resistor, so the measured loop leaves out the pole
+  of that resistor with the CMFB pair's gate (near 1 GHz, the cell's comment), which would lower
+  the margin by atan(fc/1 GHz) at the crossover fc; everything else of the loop is in place.
 - `dcoc_amp_loop`, differential: the probe sits in series with A2's inputs, between node X (chain
   and C0 side) and A2's input pins, so the loop through C0 is measured with X fed through Rc and A2
   loaded by Rd and C0.
@@ -82,44 +88,36 @@ X) find them labelled in the drawn cells.
 
 ## The operating point
 
-The settle timer's RAMP node is held low at DC by its sink alone, and the stage's DC state has a
-loop gain near 70 dB through nodes of gigaohms (X). Where Newton's first iteration, gmin stepping
-and source stepping all fail, ngspice falls back to a transient op with the supply already up, which
-leaves RAMP charged: the op returns with SETTLE high, the chains bypassed, and figures of a state
-that is not the circuit's DC solution. That was the gain step of -2.04 dB at the ff, 1.32 V, -40 C
-crossing with wcs passives (`make crossings`, GAIN 1, high range), and a high-pass corner of 61 kHz
-at fast_cold once the OTA or A2 was simulated extracted. Two measures, both in place in every stage
-bench:
+The configurations set `rshunt=3e11`, 300 GOhm from every node to ground, which the datasheet asks
+of a user too, and every stage bench starts its operating point from a nodeset of the working
+state (`benches/stage_nodeset.inc`, `benches/flat_nodeset.inc`: SETTLE low, the loops' nodes at
+mid-supply, VGC 0.2 V below VDD). A nodeset only starts the solver; the solution is the circuit's.
 
-- `benches/stage_nodeset.inc` (included after XDUT) and the same lines in the benches that repeat the
-  instance list give the working state as the first guess: SETTLE low, the loops' nodes near
-  mid-supply, VGC 0.2 V below VDD. A nodeset only starts the solver; the solution is the circuit's.
-  With it the crossing's gain step reads +0.040 dB (`signoff sim crossings/amidcoc.toml gain
-  --corner ff_wcs_cold,typical`, schematic cells of 2026-12-23).
-- `signoff/amidcoc.toml` sets `rshunt=3e11`: 300 GOhm from every node to ground. Without shunts the
-  extracted OTA's and A2's netlists left two of the twelve `hpf` cases at fast_cold to the fallback
-  (`signoff sim` of 2026-12-23, extracted OTA and A2); 10 TOhm still left an op of `gain` at the
-  ff, 1.32 V, -40 C crossing to it, and 1 TOhm two of the 30 `hpf_mismatch` samples at slow_cold
-  (corners of 53 and 55 kHz, the CI run of b33b586). With 300 GOhm those 15 samples converge
-  (`signoff sim ... hpf_mismatch --corner slow_cold --samples 15`). The shunts draw 1.8 to 2.2 pA
-  at mid-supply and move X's common mode by about 3 mV (X less OUTP: -1.41 to -0.09 mV against
-  -0.02 to +2.06 mV with 1 TOhm); the worst residual offset of 30 samples at typical moved from
-  1.073 to 1.138 mV (6%), both with the OTA, A2 and C0 extracted (`offset --corner typical
-  --samples 30`). Without shunts, on schematic cells, 1 TOhm had moved that figure by 2.4% and
-  the high-pass corners by less than 0.01%, and the noise at 1 MHz not at all.
-
-With 1 TOhm the two measures did not make every op converge: in the CI run of b33b586 (OTA, A2 and
-C0 extracted) two of the 30 offset and `hpf_mismatch` samples and two of the eight
-`dcoc_amp_loop` cases at slow_cold still fell back, and their SETTLE was high (checked by rerunning the offset sample's deck). `offset`, whose figures are
-DC values, now tests SETTLE after each op; where it is high it runs on from that state for 1 ms at
-the full supply and reads the figures at the end, and prints `op_fallback = 1` (one such sample
-read 0.297 mV after the 1 ms, 0.549 mV in the fallback state). The AC benches cannot test their own
-op; a fallback there shows in the gain and high-pass rows as at the crossing, but not in the loop
-benches, where the fallback cases read within 0.3 deg of the other cases at that corner. With
-300 GOhm no op of the stage fell back in the CI runs of 3d206e8 and 1c37b7b (no `op_fallback = 1`
-among 300 offset cases each, and no fallback note of signoff) nor in the crossings run of
-2026-12-23 21:09 (60 offset samples and every stage bench at six crossings). The cause in Newton's
-iteration is not found, so the fragility stays a known weakness of the simulation (README), with
-no row behind it; the offset bench's test and signoff's fallback notes keep showing it if it
-returns.
-
+- Newton from ngspice's default start (every node at 0 V) fails for the stage at every corner, and
+  at fast_cold even for each block alone and for the kit's standard cells of the decoder (design
+  notes, the review of the second landing). `plain_op` counts it in a plain testbench with no
+  nodeset: its row `plain_op_newton` stays in `signoff/pending` with the iteration counts.
+- Without the shunts, source stepping stops on a singular matrix at a low supply at fast_cold and
+  gmin stepping stalls, and ngspice falls back to a transient op with the supply already up, which
+  leaves the settle timer's RAMP charged: the op returns with SETTLE high, the chains bypassed, and
+  a high-pass corner of 61 kHz. With the shunts, `plain_op`'s rows `plain_op_fallback` and
+  `plain_op_settle` judge the plain testbench at GAIN 0 and 5 in both ranges at every corner.
+- Under mismatch at fast_cold the route matters: without the nodeset, with gmin stepping skipped
+  (`gminsteps=0`) or with ngspice's KLU solver, 5 to 15 of 18 to 30 samples of `hpf_mismatch` fell
+  back, and each of those routes failed on some sample where another succeeded (runs of
+  2026-12-24 on the decks that `signoff sim` wrote, design notes). The nodeset with gmin and then
+  source stepping, as in the landings before, is kept.
+- Where the stepping still fails (one fast_cold sample of 30 with the segment strings), ngspice's
+  last resort is a transient op from a supply already up, 10 us long by default, which returns the
+  power-up state. The AC benches and the transients that start from an op set it to 60 us
+  (`optran 1 1 1 100n 60u 0`), past the settle pulse, so it returns the working state 60 us after
+  power-up; signoff notes such a fallback in its report. `offset` keeps its 1 ms run-on.
+- The shunts draw about 2 pA at mid-supply from each node, a third of the gate current of the
+  chains; `leakage` takes them away (`.options rshunt=1e30`, a later option wins) and checks its
+  ops' settle pulse.
+- Every bench that starts from the stage's operating point prints `settle_v`, the settle pulse
+  there, and a row of its own (`settle_off_*`, at most 0.3 V) fails where an op came back in the
+  power-up state. The AC benches read it from the operating point that ngspice keeps behind each
+  analysis (`.options keepopinfo`, `benches/settle_check.ngs`); `noise` after its own op, `steps`
+  and `hd3` at the start of their transients, `offset` after each op (it runs a case on for 1 ms
+  where SETTLE is high, and prints `op_fallback`).

@@ -13,8 +13,9 @@ sg13_lv devices, held against an rppd reference by a replica loop. The injection
 copy of the feedback resistor Rb at every gain, so the high-pass corner
 Rb/(2π·C0·Rc·Rd)·A2/(1 + A2) does not move with gain.
 
-Everything runs on 1.2 V sg13_lv devices, rppd resistors and cap_cmim capacitors. The OTA, A2 and
-C0 are drawn; the other cells are delivered as schematic netlists.
+Everything runs on 1.2 V sg13_lv devices, rppd resistors and cap_cmim capacitors. The OTA, A2, C0,
+the triode chains, the replica and the bias cell are drawn, each cell alone; the gain and Rd
+networks and the top level are delivered as schematic netlists.
 
 ## Block diagram
 
@@ -162,8 +163,25 @@ Layouts, drawn by `make pictures` from the built GDS:
 |---|---|---|
 | ![OTA](layout_amidcoc_ota.png) | ![A2](layout_amidcoc_dcoc_amp.png) | ![C0](layout_amidcoc_c0.png) |
 
+| Triode chains | Replica | Bias |
+|---|---|---|
+| ![chains](layout_amidcoc_rc_chain.png) | ![replica](layout_amidcoc_replica.png) | ![bias](layout_amidcoc_bias.png) |
+
 ## What a user must know
 
+- **Simulating the stage in ngspice: add `.options rshunt=3e11`.** It puts 300 GOhm from every node
+  to ground. Without it the stage's operating point at fast_cold (ff, 1.32 V, -40 C) reaches no
+  solution by gmin or source stepping, and ngspice's last resort, a short transient with the
+  supply already up, returns the power-up state: the settle pulse on, the chains bypassed, a
+  high-pass corner of about 61 kHz and a gain 3.7 dB low. The operating point needs no nodeset
+  with the shunts (`plain_op`: GAIN 0 and 5 in both ranges at the five corners, a plain testbench
+  with the shunts alone), but Newton's first attempt never converges: ngspice steps its sources,
+  which takes hundreds of iterations. Check `v(xdut.settle)` (the settle pulse, inside the stage)
+  after an operating point: near 0 V is the working state, near VDD is the fallback's. A nodeset
+  of the working state (VCM, the outputs, X and A2's outputs at VDD/2, VGC 0.2 V below VDD, SETTLE
+  at 0 V, as `benches/stage_nodeset.inc` gives it) made every mismatch sample converge in the
+  sign-off. The shunts draw about 2 pA at mid-supply from each node; leave them out where a figure
+  is a leakage (as the `leakage` bench does).
 - **The digital pins must be driven.** A floating GAIN or HPSEL pin leaves the decoder's gates at
   mid-supply; the decoder is static and holds no state.
 - **Correctable source offset.** At slow_cold with no mismatch the loop corrects up to 45 mV of
@@ -177,16 +195,17 @@ Layouts, drawn by `make pictures` from the built GDS:
   104 us in the high range (128 us). The model's OTA slews at tens of mV/us, so in the high range
   its kick reads about 25% short of the gain change times the offset; the transistors' kick is not
   simulated. An HPSEL change gives no kick in the model, which has no switch charge injection.
-- **Supply ramp.** The power-up settle pulse shortens the chain to a hundredth for about 25 us after
+- **Supply ramp.** The power-up settle pulse shortens the chain to one unit in 92 for about 25 us after
   the supply is up, so the offset loop settles within the start-up limit. Ramps of 10 us and 1 ms
   are rows of the sign-off (`startup`, `startup_slow_ramp`); 100 us and 300 us ramps were checked in
   a bench of the bias cell alone. Supply ripple faster than about 0.3 mV/us during the ramp holds
   the pulse on, and no bench covers it.
 - **Leakage at X.** The kit's gate current has no local mismatch, so the offset figure does not
-  contain the difference of the two sides' leakage into X. Each side's leakage is 0.28 nA at
-  fast_hot (`leakage`, nominal devices); a difference of 10% of it across the low range's Rc of
-  28.5 MOhm adds 0.8 mV at the output, which with the simulated worst case of the offset row still
-  leaves the figure well inside the 6 mV limit (offset budget in `doc/design_notes.md`).
+  contain the difference of the two sides' leakage into X. Each side's leakage is @LEAK@ nA at
+  fast_hot (`leakage`, nominal devices, no shunts); a difference of 10% of it across the low
+  range's Rc of @RC@ MOhm adds @BUDGET@ mV at the output, which with the simulated worst case of
+  the offset row still leaves the figure inside the 6 mV limit (offset budget in
+  `doc/design_notes.md`).
 - **HD3.** The stretch row HD3 at 200 kHz, 0.8 Vpp out and 30 dB misses its 50 dB at the fast_cold
   corner in the low range; it gates nothing.
 

@@ -218,6 +218,82 @@ which is not kept in the project.
   transient ("timestep too small") instead of failing the row, and a crash is no catch. The planted
   circuit fault crosses the Rd strings instead, which the main offset row reads as 1.1 V.
 
+## Review of the second landing (issue 12)
+
+- **A plain testbench reached the wrong operating point.** Without the nodeset include and without
+  shunts, GAIN 5 and HPSEL 1 at fast_cold, Newton, gmin stepping and source stepping all failed
+  and ngspice's transient-op fallback returned with SETTLE high (corner 61.3 kHz). Every stage op
+  in CI also went through failed Newton and gmin stepping before source stepping found it. Three
+  recorded attempts at an op that converges by Newton alone from ngspice's default start, each run
+  with `ngspice -b` on the decks that `signoff sim` wrote at fast_cold (schematic cells of fb3acad,
+  OTA, A2 and C0 extracted), counting `rusage totiter`:
+  1. The bias cell alone (IBIAS 10 uA, outputs held at 0.6 V): Newton fails; with ngspice's
+     `ngdebug` every node is NaN from its first iterations, which goes away without the slope
+     detector's comparator, but Newton still fails without it. The settle timer and mirrors alone
+     (the detector taken out) converge in 23 iterations. The detector's five-device stacks as one
+     10 um device, the comparator or XMPG taken out, XM1's body on VDD: each still fails.
+  2. Each block alone with ideal bias: the OTA (2027 iterations), A2 (1069), the replica (854) and
+     the decoder's standard cells with static inputs (196) all need gmin stepping at fast_cold, and
+     `itl1` of 2000 does not help any of them; the decoder converges by Newton at typical (85
+     iterations), near ngspice's limit of 100. Newton from every node at 0 V is not reached at
+     fast_cold even by the kit's own standard cells, which the stage cannot change; Newton alone is
+     out of reach for this stage by a change of its analog cells, and the row `plain_op_newton`
+     stays open with its iteration counts (why ngspice's Newton fails on these devices was not
+     found).
+  3. The whole stage: dynamic gmin stepping stalls at 1.5e-8 S (a turning point of its path) with
+     or without the slope detector, and source stepping stops on a singular matrix ('pivot not
+     found') at a low supply, where VGC is low, the triode chains are off and X has no DC path
+     but leakage. With VGC held by an ideal source, source stepping converges without shunts
+     (13818 iterations); with the 300 GOhm shunts it converges in 746 iterations (15 s) with or
+     without the nodeset, and gmin stepping before it only costs time.
+  Kept: the shunts, now a user instruction in the datasheet, and the nodeset of the working state
+  in the stage benches. Tried and taken back: going straight to source stepping (`gminsteps=0`,
+  at typical 710 iterations and 32 s against 4765 and 80 s for the same solution), dropping the
+  nodeset (no change on the nominal decks) and ngspice's KLU solver (15 s against 25 s). Under
+  mismatch at fast_cold they are fragile: with every analog cell extracted, `hpf_mismatch` fell
+  back in 15 of 18 samples with KLU, `gminsteps=0` and no nodeset; on fast_cold sample 3 the
+  nodeset with or without KLU failed where KLU without it succeeded, and on sample 4 gmin stepping
+  after a reset, or 100 GOhm shunts, succeeded where the configuration's route failed. The route
+  of the landings before (nodeset, gmin then source stepping, the default solver) met every
+  failing sample that it was tried on. New: `plain_op` (no nodeset, the configuration's options)
+  at every corner, GAIN 0 and 5, both ranges, whose rows fail on SETTLE high or a fallback, and
+  `settle_v` with a row in every bench that starts from the stage's op.
+- **The fallback's state.** ngspice's last resort after failed stepping is a transient op of 10 us
+  with the supply already up, shorter than the settle pulse, so it returned the power-up state. The
+  AC benches and the transients that start from an op give it 60 us (`optran 1 1 1 100n 60u 0`),
+  past the pulse: on the one fast_cold sample of 30 that fell back with the segment strings it
+  returned SETTLE at 62 nV and corners of 1.186 and 12.00 kHz, among those of the converged
+  samples, in 113 s. `offset` keeps its own 1 ms run-on, since its figure is a DC value.
+- **Unit strings in the gain and Rd networks.** A first cut drew both networks from one unit rppd
+  (w = 2 um, l = 0.9 um, 151 Ohm; 211 units a string, taps on half units within 0.05 dB of every
+  gain; Rd from the same unit), with DRC, LVS and its own rows met. With those strings in the
+  stage (schematic or extracted) the operating point at fast_cold fell back in 2 of 15
+  `hpf_mismatch` samples with the nodeset and gmin stepping, against 1 of 30 with the segment
+  strings, and each Newton iteration took 35 ms against 20 ms (1066 r3_cmc devices against 37).
+  Both networks stay on their segment schematics, with the shunts moved to the OTA's side, until a
+  longer unit is drawn (`signoff/pending`). The first cut also found: with unit strings in the
+  gain network and the Rd network still in segments, the corner fell 3.4% at slow_hot, because a
+  short unit has 23% of its resistance in its heads, whose temperature coefficient differs from
+  the body's; Rd and Rb must come from the same unit.
+- **Shunts on the OTA's side.** Each shunt now sits across AIP and AIN, behind the tap switches,
+  each half larger by 1 + 219 Ohm/R_th so that the feedback factor stays 0.0456 at typical; the
+  tap switch's 388 Ohm at slow_hot lowers it by 1.5 to 2.2%. The OTA bench's DC test current for
+  the shunt now crosses the shunt switch alone (from tap to tap it crossed both tap switches too
+  and read the tap switch double).
+- **The low range off centre.** With 100 units the low range ran 0.641 to 1.144 kHz under mismatch
+  (CI run of 1c37b7b). The chain has 92 units a side, the 8 taken from the part that the range
+  bypass shorts: 30 samples then gave 0.715 to 0.888 kHz at slow_hot and 1.083 to 1.268 kHz at
+  fast_cold (schematic chain, `signoff sim ... hpf_mismatch --samples 30`). The high range's
+  fast_cold tail reached 12.76 kHz, past the 12.75 kHz that 15% below the ceiling gives; its
+  spread cannot be centred into that window (`signoff/pending`).
+- **Mismatch draws follow the netlist's order.** After the chain lost 8 units, sample 1's high
+  range at fast_cold moved from 12.40 to 11.67 kHz though the high range was untouched: the kit
+  draws mismatch in netlist order from one seed, so a change of device count redraws every device
+  after it. Runs are compared by their spread, never sample by sample.
+- **The shunts hid a third of the leakage into X.** `leakage` now sets `rshunt=1e30` (a later
+  `.options` wins, checked on a 1 nA source into 1 TOhm: 1000 V) and keeps the nodeset, since its
+  ops run without shunts; it checks SETTLE. The offset budget below uses its figure.
+
 ## Offset budget
 
 The offset row draws the kit's mismatch for transistors and resistors; the kit's gate current has
@@ -252,6 +328,20 @@ the measurement moved to a bench of its own, schematic OTA, 2026-12-23). A diffe
 - Magic extracts each rppd segment's body as a node of its own, joined only by capacitance (about
   4 fF to the substrate a segment); the sign-off holds such nodes with 1e15 Ohm. Removing them did
   not change the stage's convergence at fast_cold (above).
+
+- The bias cell's Metal1 joining a 0.3 um wide strip from below ran past the strip's top and came
+  0.07 um from the gate bar's Metal1 (M1.b); on narrow devices the line stops at the strip's top.
+  A stacked via pad of the PGATE drop sat 0.15 um from the SLOW gate track (M2.b), which the
+  track check does not see; the drop moved.
+- A second `gds write` of a generated device cell in one Magic session drops its pSD; a script
+  that draws a device cell another script has drawn must draw its own (seen with two scripts that
+  shared the unit rppd; the chain's and the replica's MR1 units passed DRC and LVS when built in
+  one session).
+- `rc_chain_block`'s first cut printed nothing: after a second `op` the first one's vectors are
+  gone. One DC sweep over -1, 0 and +1 mV a mode, with the first mode's results kept in `set`
+  variables, measures the chain.
+- The bias bench compared with `{vdd}` inside its control section, where no parameter is known; it
+  takes half of VDD at the transient's last point.
 
 ## Verilog-A model
 
