@@ -7,7 +7,7 @@ CORNER ?= typical
 # jobs for the long make targets outside CI
 CORES ?= 6
 
-.PHONY: all ctrl model flow layout pictures plots datasheet devices main offset-ceiling ota-headroom crossings model-records test signoff clean
+.PHONY: all ctrl model flow layout pictures plots datasheet devices main offset-ceiling offset-schematic signoff-extracted ota-headroom crossings model-records test signoff clean
 
 all: ctrl layout model
 
@@ -60,7 +60,7 @@ plots: ctrl layout model
 # the datasheet's results from the last signoff run of every configuration in build/signoff
 # (outside CI); RUN names that run in the datasheet
 RUN ?= the signoff runs in build/signoff
-SIGNOFF_CONFIGS := amidcoc amidcoc_schematic amidcoc_ota amidcoc_dcoc_amp amidcoc_c0 amidcoc_rc_chain amidcoc_replica amidcoc_bias
+SIGNOFF_CONFIGS := amidcoc amidcoc_ota amidcoc_dcoc_amp amidcoc_c0 amidcoc_rc_chain amidcoc_replica amidcoc_bias
 datasheet:
 	python3 scripts/datasheet_table.py --into doc/datasheet.md "$(RUN)" $(foreach c,$(SIGNOFF_CONFIGS),signoff/$(c).toml:build/signoff/$(c))
 
@@ -75,6 +75,10 @@ main: ctrl
 # correctable offset against the source offset, slow_cold (outside CI)
 offset-ceiling: ctrl
 	signoff sim $(CONFIG) offset_ceiling --corner slow_cold
+
+# the residual offset with every cell on its schematic, 30 samples at every corner (outside CI)
+offset-schematic: ctrl
+	signoff run sweeps/amidcoc_schematic.toml
 
 # the OTA's first-stage headroom at every corner, on the schematic (outside CI)
 ota-headroom:
@@ -97,6 +101,12 @@ test: ctrl
 
 signoff: ctrl
 	signoff run $(CONFIG)
+
+# the stage with the chains, the replica and the bias cell extracted too (outside CI, about twice the
+# stage's time in CI)
+signoff-extracted: ctrl layout model
+	signoff run $(CONFIG) -D chain_layout=build/gds/amidcoc_rc_chain.gds \
+		-D replica_layout=build/gds/amidcoc_replica.gds -D bias_layout=build/gds/amidcoc_bias.gds
 
 clean:
 	rm -rf build

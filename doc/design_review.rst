@@ -260,9 +260,10 @@ a run on that commit's sources.
    * - The residual offset ran only on extracted cells; the specification judges it on schematic
        transistors too.
      - serious
-     - ``signoff/amidcoc_schematic.toml`` runs ``offset`` with every cell on its schematic, 30
+     - ``sweeps/amidcoc_schematic.toml`` runs ``offset`` with every cell on its schematic, 30
        samples at every corner (row ``residual_offset_schematic``).
-     - ``signoff run signoff/amidcoc_schematic.toml`` in CI.
+     - ``make offset-schematic`` (``signoff run sweeps/amidcoc_schematic.toml``, about 25 minutes,
+       outside CI); its run is recorded in the README.
    * - The benches' notes said ``hpf_mismatch`` runs 0 and 30 dB; the model bench fixed ``ron_rd``,
        ``rsh*``, ``ron_tap``, ``vhead`` and ``sr`` at typical values; ``ota_loop`` called its CMFB
        probe exact; A2's loads and output devices are mirrored, not common-centroid, and its
@@ -273,7 +274,7 @@ a run on that commit's sources.
        ``vhead`` and ``sr`` (large transients only) stay nominal, as the model bench says. The
        probe's note now says what it leaves out (the gate resistor's pole near 1 GHz). IBN carries
        only the bias: a disturbance on it reaches X through the 1.29 fF difference against X's
-       Miller capacitance C0·(1 + A2), about 20 nF, a part in 1e7. A2's mirrored loads cancel no
+       Miller capacitance C0·(1 + A2), about 20 nF: 6e-8 of the disturbance. A2's mirrored loads cancel no
        gradient across its axis; the offset row draws only random mismatch, so a gradient's share
        is not simulated (open in the README's known weaknesses); A2 was not redrawn.
      - ``model`` and ``model_corners`` at every corner; the benches' notes.

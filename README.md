@@ -128,15 +128,12 @@ make test             # the tests alone, after make
 Netgen, KLayout, OpenVAF, Icarus Verilog (`iverilog`, `vvp`), OpenROAD with OpenROAD-flow-scripts
 under `$FLOW_HOME`, tclsh 8.6 and `signoff`, the project's sign-off command, with the IHP SG13G2
 kit under `$PDK_ROOT`. `make plots` also installs matplotlib from PyPI into a venv under `build/`.
-CI signs off every configuration in `signoff/`: the stage (`amidcoc.toml`), and A2, C0 and the OTA
-alone (`amidcoc_dcoc_amp.toml`, `amidcoc_c0.toml`, `amidcoc_ota.toml`), each drawn cell with its
-DRC, LVS and extraction and one row on the block. `signoff run CONFIG` prints one verdict as its last line, and only a last line of
-`SIGNOFF PASS` is signed off. While rows stand in `signoff/pending` it ends in `SIGNOFF OPEN`.
-`.ci/run` took 51 minutes (3087 s) on 8 cores in a fresh clone with an empty HOME on commit
-a818b39, alone on the machine; every configuration ended SIGNOFF PASS with the same figures as the
-run of 1c37b7b behind the results above (59 minutes while other runs shared the machine). That is
-over the 30 minute aim: the stage's rows took 2491 s and its faults 535 s, on the extracted OTA and
-A2, and the mismatch benches `offset` and `hpf_mismatch` take 45% of the rows' CPU time.
+CI signs off every configuration in `signoff/`: the drawn cells alone side by side (A2, C0, the
+OTA, the chains, the replica and the bias cell, `amidcoc_*.toml` of kind analog), each with its DRC,
+LVS and extraction and one row on the block, then the stage (`amidcoc.toml`). `signoff run CONFIG`
+prints one verdict as its last line, and only a last line of `SIGNOFF PASS` is signed off. While
+rows stand in `signoff/pending` it ends in `SIGNOFF OPEN`, as the stage does now.
+@CI_TIME@
 
 ## Pins
 
@@ -176,12 +173,13 @@ in ngspice's d_cosim driving the model, `benches/logic_bench.sp`), and `flow`
 
 | Target | What it does |
 |---|---|
-| `make` | synthesises the decoder with Yosys and writes its SPICE netlist to `build/ctrl/`, draws the OTA, A2 and C0 with Magic into `build/gds/` (`make layout`), and compiles the Verilog-A model with OpenVAF into `build/model/` (`make model`) |
+| `make` | synthesises the decoder with Yosys and writes its SPICE netlist to `build/ctrl/`, draws the OTA, A2, C0, the chains, the replica and the bias cell with Magic into `build/gds/` (`make layout`), and compiles the Verilog-A model with OpenVAF into `build/model/` (`make model`) |
 | `make flow` | the decoder through the kit's stock OpenROAD flow into `build/flow/` (also the command bench `flow`) |
 | `make pictures` | draws the layout PNGs in `doc/` from the built GDS with KLayout (outside CI) |
 | `make plots` | runs `hpf` and `noise` at the five corners and 30 offset samples at typical with `signoff sim`, then draws the datasheet's curves into `doc/` (matplotlib in a venv under `build/`; outside CI) |
 | `make model-records` | the long records on the Verilog-A model, into `doc/model_records.md` (outside CI) |
 | `make datasheet` | writes the datasheet's results table from the signoff runs in `build/signoff/` (outside CI) |
+| `make offset-schematic` | the residual offset with every cell on its schematic, 30 samples at every corner (`sweeps/amidcoc_schematic.toml`, about 25 minutes; outside CI) |
 | `make crossings` | every block's shortest bench at the crossing corners, into `doc/crossings.md` (outside CI) |
 | `make ota-headroom` | the OTA's first-stage Vds less Vdsat at every corner, on the schematic (outside CI) |
 | `make main` | runs the main bench at `CORNER` (default typical) with `signoff sim` |
