@@ -7,7 +7,7 @@ CORNER ?= typical
 # jobs for the long make targets outside CI
 CORES ?= 6
 
-.PHONY: all ctrl model flow layout pictures plots datasheet devices main offset-ceiling offset-schematic signoff-extracted ota-headroom crossings model-records test signoff clean
+.PHONY: all ctrl model flow layout pictures plots datasheet devices main offset-ceiling offset-schematic signoff-extracted ota-headroom crossings nodeset model-records test signoff clean
 
 all: ctrl layout model
 
@@ -85,6 +85,11 @@ ota-headroom:
 	for c in typical slow_hot slow_cold fast_hot fast_cold; do signoff sim signoff/amidcoc_ota.toml ota_headroom --corner $$c --schematic || exit 1; done
 
 # every block's shortest bench at the crossing corners, into doc/crossings.md (outside CI)
+# the stage benches' nodesets from the working state at the five corners (outside CI; the files are
+# committed with their generator)
+nodeset: ctrl layout
+	tclsh scripts/nodeset.tcl $(CORES)
+
 crossings: ctrl layout
 	tclsh scripts/crossings.tcl $(CORES)
 

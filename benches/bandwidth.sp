@@ -1,5 +1,5 @@
 amidcoc bandwidth at 30 dB, from the input pins
-.include cells/amidcoc.spice
+.include $ROOT/cells/amidcoc.spice
 .option num_threads=1
 * the operating point behind each analysis, for benches/settle_check.ngs
 .options keepopinfo
@@ -43,6 +43,9 @@ RLN outn mid 20k
 optran 1 1 1 100n 60u 0
 set num_threads=1
 set settle_node = xdut.settle
+* the nodeset's values for this corner's temperature (benches/stage_nodeset.inc)
+alterparam ns_temp = $temp
+reset
 ac dec 50 10k 100meg
 source $ROOT/benches/settle_check.ngs
 let gdb = db(v(outp,outn)/v(inp,inn))

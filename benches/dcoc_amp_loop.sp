@@ -1,5 +1,5 @@
 amidcoc DCOC amplifier loops: differential loop through C0 and CMFB loop
-.include cells/amidcoc.spice
+.include $ROOT/cells/amidcoc.spice
 .option num_threads=1
 * the operating point behind each analysis, for benches/settle_check.ngs
 .options keepopinfo
@@ -64,6 +64,8 @@ RLN outn mid 20k
 * (benches' notes, the operating point)
 optran 1 1 1 100n 60u 0
 set settle_node = settle
+* the nodeset's values for this corner's temperature (benches/flat_nodeset.inc)
+alterparam ns_temp = $temp
 foreach hp 0 1
   foreach c 0 5
     alterparam range = $hp

@@ -1,5 +1,5 @@
 amidcoc offset cancellation loop: phase margin at every gain and range, and in the settle mode
-.include cells/amidcoc.spice
+.include $ROOT/cells/amidcoc.spice
 .option num_threads=1
 * the operating point behind each analysis, for benches/settle_check.ngs
 .options keepopinfo
@@ -70,6 +70,8 @@ set settle_node = settle
 set codes = ( 0 1 2 3 4 5 0 1 2 3 4 5 0 )
 set ranges = ( 0 0 0 0 0 0 1 1 1 1 1 1 0 )
 set forces = ( 0 0 0 0 0 0 0 0 0 0 0 0 1 )
+* the nodeset's values for this corner's temperature (benches/flat_nodeset.inc)
+alterparam ns_temp = $temp
 foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13
   alterparam code = $codes[$k]
   alterparam range = $ranges[$k]

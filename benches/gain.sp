@@ -1,5 +1,5 @@
 amidcoc gain bench: gain at 100 kHz from the input pins, every gain and range
-.include cells/amidcoc.spice
+.include $ROOT/cells/amidcoc.spice
 .option num_threads=1
 * the operating point behind each analysis, for benches/settle_check.ngs
 .options keepopinfo
@@ -42,6 +42,8 @@ RLN outn mid 20k
 * (benches' notes, the operating point)
 optran 1 1 1 100n 60u 0
 set settle_node = xdut.settle
+* the nodeset's values for this corner's temperature (benches/stage_nodeset.inc)
+alterparam ns_temp = $temp
 foreach hp 0 1
   foreach c 0 1 2 3 4 5
     alterparam range = $hp

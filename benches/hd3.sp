@@ -1,7 +1,9 @@
 amidcoc distortion bench: 200 kHz at 0.8 Vpp differential output, 30 dB, both ranges
-.include cells/amidcoc.spice
+.include $ROOT/cells/amidcoc.spice
 .option num_threads=1
 
+* the decoder's state for the nodeset: the pins below select 30 dB
+.param code=5
 .param range=0 ftone=200k
 
 * 9.55 mV peak a leg (19.1 mV differential) at the source gives 12.65 mV at the pins and
@@ -49,6 +51,8 @@ B3C d3c 0 V = v(outp,outn)*cos(3*6.283185307*ftone*time)
 * 60 us of it, past the power-up settle pulse, returns the working state rather than the pulse's
 * (benches' notes, the operating point)
 optran 1 1 1 100n 60u 0
+* the nodeset's values for this corner's temperature (benches/stage_nodeset.inc)
+alterparam ns_temp = $temp
 foreach hp 0 1
   alterparam range = $hp
   reset

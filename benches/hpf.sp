@@ -1,5 +1,5 @@
 amidcoc high-pass bench: corner at every gain and range, tap and injection currents
-.include cells/amidcoc.spice
+.include $ROOT/cells/amidcoc.spice
 .option num_threads=1
 * the operating point behind each analysis, for benches/settle_check.ngs
 .options keepopinfo
@@ -62,6 +62,8 @@ optran 1 1 1 100n 60u 0
 set settle_node = settle
 let lows = vector(6)
 let highs = vector(6)
+* the nodeset's values for this corner's temperature (benches/flat_nodeset.inc)
+alterparam ns_temp = $temp
 foreach hp 0 1
   foreach c 0 1 2 3 4 5
     alterparam range = $hp

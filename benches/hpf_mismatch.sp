@@ -1,5 +1,5 @@
 amidcoc high-pass mismatch bench: corner at 30 dB in both ranges
-.include cells/amidcoc.spice
+.include $ROOT/cells/amidcoc.spice
 .option num_threads=1
 * the operating point behind each analysis, for benches/settle_check.ngs
 .options keepopinfo
@@ -43,6 +43,8 @@ RLN outn mid 20k
 optran 1 1 1 100n 60u 0
 set settle_node = xdut.settle
 alterparam code = 5
+* the nodeset's values for this corner's temperature (benches/stage_nodeset.inc)
+alterparam ns_temp = $temp
 foreach hp 0 1
   alterparam range = $hp
   reset

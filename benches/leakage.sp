@@ -1,7 +1,9 @@
 amidcoc leakage bench: each side's leakage into X and its chain resistance, 30 dB, low range
-.include cells/amidcoc.spice
+.include $ROOT/cells/amidcoc.spice
 .option num_threads=1
 
+* the decoder's state for the nodeset: the pins below select 30 dB
+.param code=5
 .param range=0
 
 * nominal devices: the offset bench draws the mismatch. Run with it, the chains' own mismatch
@@ -46,6 +48,9 @@ RLP outp mid 20k
 RLN outn mid 20k
 
 .control
+* the nodeset's values for this corner's temperature (benches/stage_nodeset.inc)
+alterparam ns_temp = $temp
+reset
 op
 let settle_v = v(xdut.settle)
 echo "settle_v = $&settle_v"

@@ -1,5 +1,5 @@
 amidcoc main bench: power-up at 30 dB, high range, 20 mV offset and a 100 kHz tone
-.include cells/amidcoc.spice
+.include $ROOT/cells/amidcoc.spice
 .option num_threads=1
 
 .param ramp=10u ftone=100k atone=2.5m
@@ -24,7 +24,7 @@ RG2 high gain2 1k
 RHP high hpsel 1k
 
 XDUT vdd 0 inp inn outp outn ibias gain0 gain1 gain2 hpsel amidcoc
-.include $ROOT/benches/stage_nodeset.inc
+* no nodeset: the transient starts from 0 V on every source, where the working state is no guess
 
 * loads
 CLP outp 0 1p

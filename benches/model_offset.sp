@@ -21,6 +21,8 @@ RG2 high gain2 1k
 RHP 0 hpsel 1k
 
 XDUT vdd 0 inp inn outp outn ibias gain0 gain1 gain2 hpsel amidcoc
+* the decoder's state for the nodeset: the pins select 30 dB, low range
+.param code=5 range=0
 .include $ROOT/benches/stage_nodeset.inc
 
 * loads
@@ -30,6 +32,9 @@ RLP outp mid 20k
 RLN outn mid 20k
 
 .control
+* the nodeset's values for this corner's temperature (benches/stage_nodeset.inc)
+alterparam ns_temp = $temp
+reset
 op
 * an op that came back with the settle pulse on is not the DC state (the offset bench's note)
 if v(xdut.settle) > v(vdd)/2

@@ -1,5 +1,5 @@
 amidcoc input noise at 30 dB and 1 MHz, 1 kOhm source included
-.include cells/amidcoc.spice
+.include $ROOT/cells/amidcoc.spice
 .option num_threads=1
 
 .param code=5 range=0
@@ -55,6 +55,9 @@ ITT tp5t aipt dc 10u
 * (benches' notes, the operating point)
 optran 1 1 1 100n 60u 0
 set num_threads=1
+* the nodeset's values for this corner's temperature (benches/stage_nodeset.inc)
+alterparam ns_temp = $temp
+reset
 op
 * the settle pulse must be off at the operating point (benches/settle_check.ngs says why); the
 * analyses below start from the same circuit and sources

@@ -1,7 +1,9 @@
 amidcoc offset bench: residual output offset at 30 dB, both ranges, operating point
-.include cells/amidcoc.spice
+.include $ROOT/cells/amidcoc.spice
 .option num_threads=1
 
+* the decoder's state for the nodeset: the pins below select 30 dB
+.param code=5
 .param range=0
 
 VDD vdd 0 {vdd}
@@ -34,6 +36,8 @@ RLN outn mid 20k
 
 .control
 * each side's leakage into X is printed by the leakage bench, without mismatch
+* the nodeset's values for this corner's temperature (benches/stage_nodeset.inc)
+alterparam ns_temp = $temp
 foreach hp 0 1
   alterparam range = $hp
   reset

@@ -1,7 +1,9 @@
 amidcoc offset ceiling: residual output offset at 30 dB against the source offset
-.include cells/amidcoc.spice
+.include $ROOT/cells/amidcoc.spice
 .option num_threads=1
 
+* the decoder's state for the nodeset: the pins below select 30 dB
+.param code=5
 .param range=0 offset=20
 
 VDD vdd 0 {vdd}
@@ -33,6 +35,8 @@ RLP outp mid 20k
 RLN outn mid 20k
 
 .control
+* the nodeset's values for this corner's temperature (benches/stage_nodeset.inc)
+alterparam ns_temp = $temp
 foreach mv 20 26 30 40 45 50 55 60 70
   alterparam offset = $mv
   reset

@@ -1,5 +1,5 @@
 amidcoc OTA loops at 0 dB: differential through the gain network, common mode through the CMFB
-.include cells/amidcoc.spice
+.include $ROOT/cells/amidcoc.spice
 .option num_threads=1
 * the operating point behind each analysis, for benches/settle_check.ngs
 .options keepopinfo
@@ -97,6 +97,9 @@ IST xgt.smp0 xgt.smn0 dc 10u
 optran 1 1 1 100n 60u 0
 set settle_node = settle
 set num_threads=1
+* the nodeset's values for this corner's temperature (benches/flat_nodeset.inc)
+alterparam ns_temp = $temp
+reset
 op
 let ron_tap_ohm = (v(aipt)-v(tp0t))/10u
 let ron_shunt_ohm = (v(xgt.smn0)-v(xgt.smp0))/10u

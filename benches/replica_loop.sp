@@ -1,5 +1,5 @@
 amidcoc replica loop in the whole stage: phase margin, VGC and the chain resistance
-.include cells/amidcoc.spice
+.include $ROOT/cells/amidcoc.spice
 .option num_threads=1
 * the operating point behind each analysis, for benches/settle_check.ngs
 .options keepopinfo
@@ -74,6 +74,9 @@ optran 1 1 1 100n 60u 0
 set settle_node = settle
 set num_threads=1
 
+* the nodeset's values for this corner's temperature (benches/flat_nodeset.inc)
+alterparam ns_temp = $temp
+reset
 * find the operating point
 op
 let vgc_v = v(vgc)

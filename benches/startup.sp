@@ -1,5 +1,5 @@
 amidcoc start-up bench: supply ramp to every watched node within 1% of its operating point
-.include cells/amidcoc.spice
+.include $ROOT/cells/amidcoc.spice
 .option num_threads=1
 
 .param ramp=10u code=0 range=0
@@ -49,6 +49,8 @@ set nodes = ( xdut.vgc xdut.xota.gate xdut.xa2.cmctrl xdut.vcm outp outn xdut.ao
 set hps = ( 0 0 1 1 0 )
 set codes = ( 0 5 0 5 5 )
 set ramps = ( 10u 10u 10u 10u 1m )
+* the nodeset's values for this corner's temperature (benches/stage_nodeset.inc)
+alterparam ns_temp = $temp
 foreach k 1 2 3 4 5
     set hp = $hps[$k]
     set c = $codes[$k]
@@ -56,6 +58,7 @@ foreach k 1 2 3 4 5
     alterparam range = $hp
     alterparam code = $c
     alterparam ramp = $r
+    alterparam ns_on = 1
     reset
 
     * find the reference operating point of the same circuit at the full supply
@@ -105,6 +108,9 @@ foreach k 1 2 3 4 5
     * A run that stops early leaves vend at 1e3 and counts as locked.
     let tstop = $r + 250u
     set tstop = $&tstop
+    * with uic ngspice starts the transient from the nodeset, so its guesses go to 0 V first
+    alterparam ns_on = 0
+    reset
     if $k < 5
       tran 20n $tstop 0 50n uic
     else

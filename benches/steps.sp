@@ -1,6 +1,9 @@
 amidcoc closed-loop steps: source common mode, output common-mode current pulse, differential step
-.include cells/amidcoc.spice
+.include $ROOT/cells/amidcoc.spice
 .option num_threads=1
+
+* the decoder's state for the nodeset: the pins below select 0 dB, low range
+.param code=0 range=0
 
 * supply and bias
 VDD vdd 0 {vdd}
@@ -51,6 +54,9 @@ BOD od 0 V = v(outp,outn)
 * (benches' notes, the operating point)
 optran 1 1 1 100n 60u 0
 set num_threads=1
+* the nodeset's values for this corner's temperature (benches/stage_nodeset.inc)
+alterparam ns_temp = $temp
+reset
 run
 * the transient starts from the operating point, whose settle pulse must be off
 * (benches/settle_check.ngs says why)

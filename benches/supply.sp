@@ -1,5 +1,5 @@
 amidcoc supply bench: idle current after power-up, 30 dB, low range
-.include cells/amidcoc.spice
+.include $ROOT/cells/amidcoc.spice
 .option num_threads=1
 
 .param ramp=10u
@@ -24,7 +24,7 @@ RG2 high gain2 1k
 RHP 0 hpsel 1k
 
 XDUT vdd 0 inp inn outp outn ibias gain0 gain1 gain2 hpsel amidcoc
-.include $ROOT/benches/stage_nodeset.inc
+* no nodeset: the transient starts from 0 V on every source, where the working state is no guess
 
 * loads
 CLP outp 0 1p

@@ -138,15 +138,8 @@ proc ota_wire_row {row tracks gtracks {gline ""} {sup ""} {gext 0}} {
         }
         if {$gline ne ""} {
             if {$gnet ne $gline} { error "ota: $inst gate is not on the line $gline" }
-        } elseif {[dict exists $gtracks $gnet]} {
-            set y [expr {$ytop + [dict get $gtracks $gnet]}]
-            # a single-finger diode takes its gate up on its own strip's Metal1
-            set xg [expr {$diode != 0 && $nf == 1 ? $diode : $x}]
-            lay_vw m1 $xg [expr {$ytop - 0.08}] [expr {$y + 0.2}] 0.3
-            lay_via 1 $xg $y
-            lay_tap $gnet $xg $y
-        } elseif {$diode == 0} {
-            error "ota: no gate track for $gnet in row $row ($inst)"
+        } else {
+            lay_gate_track $row $inst $gtracks $gnet $x $diode $nf
         }
     }
     if {$gline ne ""} { lay_gate_line $row $gline $gext }

@@ -152,6 +152,23 @@ proc lay_strip {row inst tracks net x} {
     lay_via 1 $x $y
     lay_tap $net $x $y
 }
+# lay_gate_track: the gate of device inst (at x, nf fingers) in row up to its gate track
+# (gtracks: net -> y offset from the row's ytop); a single-finger diode (diode: the x of its
+# strip joined to the gate, else 0) takes its gate up on that strip's Metal1. A diode without a
+# gate track needs none; any other gate does.
+proc lay_gate_track {row inst gtracks gnet x diode nf} {
+    global lay_rows lay_top
+    set ytop [dict get $lay_rows($row) ytop]
+    if {[dict exists $gtracks $gnet]} {
+        set y [expr {$ytop + [dict get $gtracks $gnet]}]
+        set xg [expr {$diode != 0 && $nf == 1 ? $diode : $x}]
+        lay_vw m1 $xg [expr {$ytop - 0.08}] [expr {$y + 0.2}] 0.3
+        lay_via 1 $xg $y
+        lay_tap $gnet $xg $y
+    } elseif {$diode == 0} {
+        error "$lay_top: no gate track for $gnet in row $row ($inst)"
+    }
+}
 # lay_gate_line: one Metal1 line of net over all the gate bars of row, gext um beyond them
 proc lay_gate_line {row net {gext 0}} {
     global lay_rows lay_dev lay_lines

@@ -38,12 +38,7 @@ proc run {bench args} {
     set fh [open $dir/$bench.sp w]
     puts -nonewline $fh $deck
     close $fh
-    if {[catch {exec sh -c "cd '$dir' && ngspice -b $bench.sp > $bench.log 2>&1"} err]} {
-        error "model: ngspice failed on $bench: $err (see $dir/$bench.log)"
-    }
-    set fh [open $dir/$bench.log]
-    set log [read $fh]
-    close $fh
+    set log [bench_ngspice $dir $bench model]
     if {[regexp -line {^.*(Error|error:).*$} $log line]} { error "model: $bench: $line" }
     return [model_figures $log]
 }

@@ -52,6 +52,18 @@ proc bench_spiceinit {dir {extra {}}} {
     close $fh
 }
 
+# ngspice in batch on the deck NAME.sp of a command bench's run folder dir; returns its log
+# (NAME.log there). who names the bench in the error that a failed run raises.
+proc bench_ngspice {dir name who} {
+    if {[catch {exec sh -c "cd '$dir' && ngspice -b $name.sp > $name.log 2>&1"} err]} {
+        error "$who: ngspice failed on $name: $err (see $dir/$name.log)"
+    }
+    set fh [open $dir/$name.log]
+    set log [read $fh]
+    close $fh
+    return $log
+}
+
 # what ngspice's log of one operating point says of how it was reached: a dict of iterations
 # (rusage totiter, which the deck must print), stepped (1 if gmin or source stepping ran) and
 # fallback (1 if the transient op ran); an error if the iteration count is missing

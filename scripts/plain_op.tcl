@@ -60,12 +60,7 @@ if {[catch {
             puts -nonewline $fh [string map [list @CODE@ $code @RANGE@ $range @ROOT@ $root \
                 @HEADER@ $::env(SIGNOFF_HEADER) @NETLIST@ $::env(SIGNOFF_NETLIST)] $deck]
             close $fh
-            if {[catch {exec sh -c "cd '$dir' && ngspice -b $name.sp > $name.log 2>&1"} err]} {
-                error "plain_op: ngspice failed on $name: $err (see $dir/$name.log)"
-            }
-            set fh [open $dir/$name.log]
-            set log [read $fh]
-            close $fh
+            set log [bench_ngspice $dir $name plain_op]
             set route [op_route $log]
             set settle [model_need [model_figures $log] settle_v 1]
             puts "plain_op: GAIN $code, HPSEL $range: [dict get $route iterations] iterations,\

@@ -270,11 +270,17 @@ which is not kept in the project.
   stage (schematic or extracted) the operating point at fast_cold fell back in 2 of 15
   `hpf_mismatch` samples with the nodeset and gmin stepping, against 1 of 30 with the segment
   strings, and each Newton iteration took 35 ms against 20 ms (1066 r3_cmc devices against 37).
-  Both networks stay on their segment schematics, with the shunts moved to the OTA's side, until a
-  longer unit is drawn (`signoff/pending`). The first cut also found: with unit strings in the
+  Both networks stay on their segment schematics, with the shunts moved to the OTA's side, and
+  undrawn (`signoff/pending`). The first cut also found: with unit strings in the
   gain network and the Rd network still in segments, the corner fell 3.4% at slow_hot, because a
   short unit has 23% of its resistance in its heads, whose temperature coefficient differs from
   the body's; Rd and Rb must come from the same unit.
+  A longer unit does not reach the taps. With taps only between N equal units, tap k sits at
+  N/(1 + 10^(6k/20)) units, rounded; the worst gain error of the six taps is 0.044 dB at N = 422
+  (the first cut's 211 units on half-unit taps), and no other even N up to 430 keeps it under
+  0.06 dB; under 0.12 dB the fewest is N = 322, with 0.117 dB at 30 dB (a count over N, computed
+  for this note). A tap error of 0.1 dB would take a fifth of the gain row's margin, so the string
+  cannot drop much below 400 equal steps, and its device count stays the cost of the first cut.
 - **Shunts on the OTA's side.** Each shunt now sits across AIP and AIN, behind the tap switches,
   each half larger by 1 + 219 Ohm/R_th so that the feedback factor stays 0.0456 at typical; the
   tap switch's 388 Ohm at slow_hot lowers it by 1.5 to 2.2%. The OTA bench's DC test current for
