@@ -227,11 +227,14 @@ a run on that commit's sources.
        ngspice's transient op and returns with SETTLE high: corner 61.3 kHz, gain 3.74 dB low.
        Every op in CI went through failed Newton and gmin stepping.
      - serious
-     - Three recorded attempts at an op by Newton alone (design notes, review of the second
-       landing): the kit's own standard cells fail it at fast_cold, so it stays open in
-       ``signoff/pending`` with its iteration counts. The 300 GOhm shunts stay, now a user
-       instruction of the datasheet; ``gminsteps=0`` goes straight to the source stepping that
-       finds the op; the nodeset include is dropped from the stage benches.
+     - Three recorded attempts at an op by Newton alone from ngspice's default start (design
+       notes, review of the second landing): the kit's own standard cells fail it at fast_cold, so
+       it stays open in ``signoff/pending`` with its iteration counts. The 300 GOhm shunts stay, a
+       user instruction of the datasheet. ``gminsteps=0``, KLU and dropping the nodeset were tried
+       and taken back (mismatch samples at fast_cold fell back more often). The stage benches now
+       start from a nodeset of the working state at each corner, generated from the circuit
+       (``make nodeset``), with which Newton converges in tens of iterations; a user's testbench
+       needs none of it.
      - ``plain_op`` at every corner, GAIN 0 and 5, both ranges, no nodeset, the configuration's
        options: rows ``plain_op_fallback``, ``plain_op_settle`` and ``plain_op_newton`` (pending),
        with each case's Newton iterations. Every bench that starts from the stage's op prints

@@ -3,7 +3,8 @@
 #
 # The bench nodeset_probe solves the stage's operating point at each corner (nominal devices, 30
 # dB, each range) and writes every node's voltage. From it this script keeps the nodes that steer
-# Newton: the stage's loop and bias nets, the named inner nets of the OTA, A2 and the bias cell,
+# Newton: the stage's loop and bias nets with the IBIAS pin (without it Newton fails at fast_cold,
+# nominal devices), the named inner nets of the OTA, A2 and the bias cell,
 # whose transistors start far from their state at ngspice's default start, and the chains' unit
 # nodes, without which Newton fails in the high range (seen at fast_cold); the decoder's lines
 # are needed too, its inner nets are not. Extracted nets
@@ -60,7 +61,7 @@ foreach c $corners {
     foreach r {0 1} {
         foreach line [split [slurp $dir/nodes_r$r.ic] \n] {
             if {![regexp {^\.ic v\(([^)]+)\) = (\S+)$} $line -> node v]} continue
-            set keep [regexp {^(outp|outn|xdut\.(vcm|vgc|xp|xn|aop|aon|settle|ib_ota|ib_a2|ib_rep))$} $node]
+            set keep [regexp {^(outp|outn|ibias|xdut\.(vcm|vgc|xp|xn|aop|aon|settle|ib_ota|ib_a2|ib_rep))$} $node]
             if {[regexp {^xdut\.(xota|xa2|xbias|xchain)\.([a-z][a-z0-9_]*)$} $node -> cell name]
                     && ![string match net_* $name]} {
                 set keep 1

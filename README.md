@@ -85,16 +85,17 @@ power-up and gain-step settling and the correctable offset; at slow_cold the mod
 
 ## Known weaknesses
 
-- **Operating point.** ngspice reaches the stage's operating point only by stepping its sources:
-  Newton's first attempt from the default start fails at every corner, and at fast_cold even for
-  each block alone and for the kit's standard cells of the decoder (`plain_op`, row
-  `plain_op_newton` in `signoff/pending`). Without 300 GOhm shunts on every node
+- **Operating point.** ngspice reaches the stage's operating point in a plain testbench only by
+  stepping its sources: Newton's first attempt from the default start fails at every corner, and
+  at fast_cold even for each block alone and for the kit's standard cells of the decoder (`plain_op`,
+  row `plain_op_newton` in `signoff/pending`). Without 300 GOhm shunts on every node
   (`.options rshunt=3e11`, a user instruction of the datasheet) the stepping fails at fast_cold
-  and ngspice's fallback returns the power-up state (settle pulse on, corner 61 kHz). With the
-  shunts and a nodeset of the working state, a mismatch sample at fast_cold still falls back now
-  and then (1 of 30 in a run of `hpf_mismatch`); the AC benches give the fallback 60 us, past the
-  settle pulse, and every bench that starts from an op has a row on the settle pulse there
-  (`doc/benches.md`).
+  and ngspice's fallback returns the power-up state (settle pulse on, corner 61 kHz). The stage
+  benches start from a generated nodeset of the working state at each corner (`make nodeset`,
+  `doc/benches.md`), from which Newton converges in tens of iterations; where it misses (a
+  fast_cold mismatch sample now and then) ngspice steps, and where the stepping fails the AC
+  benches give the fallback 60 us, past the settle pulse. Every bench that starts from an op has a
+  row on the settle pulse there.
 - **Gain and Rd networks not drawn.** A first cut from short unit resistors made the stage's
   operating point more fragile and 1.8 times as slow per iteration; both networks stay on their
   schematics (`signoff/pending`, design notes). The top level is not drawn either: the wires
@@ -180,6 +181,7 @@ in ngspice's d_cosim driving the model, `benches/logic_bench.sp`), and `flow`
 | `make model-records` | the long records on the Verilog-A model, into `doc/model_records.md` (outside CI) |
 | `make datasheet` | writes the datasheet's results table from the signoff runs in `build/signoff/` (outside CI) |
 | `make offset-schematic` | the residual offset with every cell on its schematic, 30 samples at every corner (`sweeps/amidcoc_schematic.toml`, about 25 minutes; outside CI) |
+| `make nodeset` | writes the stage benches' nodesets (`benches/stage_nodeset.inc`, `benches/flat_nodeset.inc`) from the working state at the five corners (`scripts/nodeset.tcl`, bench `nodeset_probe`; outside CI, the files are committed) |
 | `make crossings` | every block's shortest bench at the crossing corners, into `doc/crossings.md` (outside CI) |
 | `make ota-headroom` | the OTA's first-stage Vds less Vdsat at every corner, on the schematic (outside CI) |
 | `make main` | runs the main bench at `CORNER` (default typical) with `signoff sim` |

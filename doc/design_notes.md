@@ -300,6 +300,40 @@ which is not kept in the project.
   `.options` wins, checked on a 1 nA source into 1 TOhm: 1000 V) and keeps the nodeset, since its
   ops run without shunts; it checks SETTLE. The offset budget below uses its figure.
 
+## Operating point and CI time (third landing, issue 12)
+
+- **The model bench failed at every corner.** CI run of 83a9c6a: `model_hp_corner` had no value at
+  any corner, because the model bench copies `hpf.sp` into its own folder, where the relative
+  `.include cells/amidcoc.spice` of the top cell finds nothing. Every bench now includes the top
+  cell by `$ROOT`.
+- **Every stage op stepped.** In the same run each stage op took about 2000 Newton iterations of
+  dynamic gmin stepping (`rusage totiter`, `hpf_mismatch` at typical, sample 1: 2102 for the first
+  op), and 2 of 150 samples of `offset` and `hpf_mismatch` and one `noise` run fell back to the
+  transient op. Cause: from a nodeset of nine nets Newton starts the amplifiers' and the bias
+  cell's inner nets at 0 V. Decks that `signoff sim` wrote at fast_cold, each op counted: the
+  full solution of one sample as a nodeset, 4 iterations; only the nets of the OTA, A2 and the bias
+  cell with the stage's nets, 43; without the decoder's lines, about 2800; the solution of one
+  sample on another sample of the same corner, 37 to 49; the solution of one corner on another
+  corner, 1600 to 3300 (no better than the nine nets); in the high range the chains' unit nodes are
+  needed too (3295 without, 46 with), and with nominal devices at fast_cold the IBIAS pin's net,
+  which a 10 uA source drives into the bias cell's diode (2715 without, 34 with). Fix: `make nodeset` (`scripts/nodeset.tcl`) runs
+  `nodeset_probe` at the five corners in both ranges and writes the stage benches' nodesets with
+  a value a corner, picked by supply and temperature (`alterparam ns_temp = $temp` before the first
+  analysis), a value a range where a net moves by more than 1 mV, and the decoder's lines from the
+  bench's code and range. `hpf_mismatch` at fast_cold, 8 samples: 7 without any stepping, one
+  (sample 3) still stepped; `gain`, `hpf`, `dcoc_amp_loop`, `noise` and `bandwidth` at the four
+  outer corners (80 ops): none stepped. A guess that misses (another corner, a fault, another layout) only
+  leaves ngspice to step as before; the plain testbench (`plain_op`) has no nodeset.
+- **The start-up transient did not start from 0 V.** With `uic` ngspice starts a transient from
+  the nodeset's values, so `startup` began with the loops' nets at mid-supply (the nine-net
+  nodeset) though its note said every node at 0 V; with the generated nodeset the ramp stopped on
+  'timestep too small' at 5 us (fast_cold). The nodeset now scales with `ns_on`, which `startup`
+  sets to 0 for its transients; `main` and `supply`, which power up from 0 V without `uic`, include
+  no nodeset. Start-up at typical then read 10.778 us, against 10.776 us before.
+- **Straight source stepping, once more.** `gminsteps=0` with the nine-net nodeset, `hpf_mismatch`
+  and `offset` at fast_cold, 30 samples (`signoff sim`, 2026-12-24): 7 samples fell back against 1
+  with gmin stepping, and one `offset` run-on stopped on 'timestep too small'. Not taken.
+
 ## Offset budget
 
 The offset row draws the kit's mismatch for transistors and resistors; the kit's gate current has
