@@ -27,54 +27,60 @@ high-pass corner Rb/(2π·C0·Rc·Rd)·A2/(1 + A2) does not move with gain. HPSE
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-23 on commit 1c37b7b, in a fresh clone with
-an empty HOME. Every configuration ended SIGNOFF PASS: the stage (`signoff run
-signoff/amidcoc.toml`, 30 of 30 rows and 3 of 3 planted faults), and the OTA, A2 and C0 alone, each
-with zero DRC errors, an LVS match and its row on the extracted netlist. `signoff/pending` is
-empty. The OTA, A2 and C0 are simulated in the stage from their extracted layouts (capacitance
-only); the gain and Rd networks, the chains, the replica, the bias cell and the decoder from their
-schematic netlists. Every node of the stage carries a 300 GOhm shunt to ground for the operating
-point's convergence, which moves the worst residual offset at typical by 6% (`doc/benches.md`).
-The worst column is the worst of the five corners (and of the 30 mismatch samples where the row
-draws them), with its corner. The datasheet (`doc/datasheet.md`) has every row with its typical
-figure.
+Every figure below comes from the `.ci/run` of 2026-12-24 on commit 7388427, in a fresh clone with
+an empty HOME. Every configuration ended SIGNOFF PASS but the stage's, which ends SIGNOFF OPEN:
+45 of 46 rows met, the 46th (`plain_op_newton`) on `signoff/pending`, and 3 of 3 planted faults
+caught. The OTA, A2, C0, the chains, the replica and the bias cell each passed alone with zero DRC
+errors, an LVS match and its row on the extracted netlist. In the stage the OTA, A2 and C0 are
+simulated from their extracted layouts (capacitance only); the gain and Rd networks (not drawn),
+the chains, the replica, the bias cell and the decoder from their schematic netlists. Every node
+carries a 300 GOhm shunt to ground (`rshunt`, a user instruction of the datasheet). The worst
+column is the worst of the five corners (and of the 30 mismatch samples where the row draws them).
+The datasheet (`doc/datasheet.md`) has every row.
 
 | Row | Limit | Worst, corner | Bench |
 |---|---|---|---|
-| Residual output offset at 30 dB, 30 mismatch samples | at most 6 mV | 1.19 mV, slow_hot | `offset` |
-| High-pass corner, low range, six gains | 0.6 to 1.5 kHz | 0.719 kHz, slow_hot | `hpf` |
-| High-pass corner, high range, six gains | 6 to 15 kHz | 7.71 kHz, slow_hot | `hpf` |
-| High-pass corner, low range, 30 mismatch samples | 0.6 to 1.5 kHz | 0.641 kHz, slow_hot | `hpf_mismatch` |
-| High-pass corner, high range, 30 mismatch samples | 6 to 15 kHz | 6.93 kHz, slow_hot | `hpf_mismatch` |
+| Residual output offset at 30 dB, 30 mismatch samples | at most 6 mV | 1.81 mV, fast_hot | `offset` |
+| High-pass corner, low range, six gains | 0.6 to 1.5 kHz | 0.787 kHz, slow_hot (1.182 kHz, fast_cold) | `hpf` |
+| High-pass corner, high range, six gains | 6 to 15 kHz | 7.71 kHz, slow_hot (11.95 kHz, fast_cold) | `hpf` |
+| High-pass corner, low range, 30 mismatch samples | 0.6 to 1.5 kHz | 0.725 to 1.226 kHz | `hpf_mismatch` |
+| High-pass corner, high range, 30 mismatch samples | 6 to 15 kHz | 7.03 to 12.40 kHz | `hpf_mismatch` |
 | Gain error at 100 kHz, each gain and range | within 0.5 dB | +0.084 dB, slow_hot | `gain` |
-| -3 dB bandwidth at 30 dB, from the pins | at least 2.5 MHz | 3.81 MHz, slow_hot | `bandwidth` |
-| OTA phase margin at 0 dB, differential | at least 55 deg | 75.5 deg, fast_hot | `ota_loop` |
-| OTA phase margin at 0 dB, common mode | at least 55 deg | 65.6 deg, fast_cold | `ota_loop` |
+| -3 dB bandwidth at 30 dB, from the pins | at least 2.5 MHz | 3.67 MHz, slow_hot | `bandwidth` |
+| OTA phase margin at 0 dB, differential | at least 55 deg | 75.6 deg, fast_hot | `ota_loop` |
+| OTA phase margin at 0 dB, common mode | at least 55 deg | 65.5 deg, fast_cold | `ota_loop` |
 | A2 phase margin through C0, differential | at least 45 deg | 80.7 deg, fast_hot | `dcoc_amp_loop` |
 | A2 phase margin, common mode | at least 45 deg | 54.7 deg, fast_cold | `dcoc_amp_loop` |
-| Offset-cancellation loop phase margin | at least 45 deg | 85.4 deg, fast_hot | `dcoc_loop` |
-| Replica loop phase margin | at least 45 deg | 73.3 deg, fast_cold | `replica_loop` |
-| Start-up from a 10 us supply ramp | at most 50 us | 12.7 us, slow_cold | `startup` |
+| Offset-cancellation loop phase margin | at least 45 deg | 85.8 deg, fast_hot | `dcoc_loop` |
+| Replica loop phase margin | at least 45 deg | 73.6 deg, fast_cold | `replica_loop` |
+| Start-up from a 10 us supply ramp | at most 50 us | 12.4 us, slow_cold | `startup` |
 | Start-up after a 1 ms supply ramp, from its end (project row) | at most 50 us | 0 us at every corner | `startup` |
 | Input-referred noise at 1 MHz and 30 dB | at most 20 nV/rtHz | 14.6 nV/rtHz, fast_hot | `noise` |
 | Supply current, idle, IBIAS included | at most 1.6 mA | 0.609 mA, typical only | `supply` |
-| Main bench: settled output offset, typical / worst | at most 6 mV | 0.072 mV / 0.125 mV, slow_hot | `main` |
-| Main bench: gain of the 100 kHz tone less 30 dB, typical / worst | within 0.5 dB | +0.032 dB / +0.078 dB, slow_hot | `main` |
-| Model's high-pass corner against the transistors', each gain and range | at most 10% | 2.63%, slow_cold (0.81% at typical) | `model` |
+| Main bench: settled output offset, typical / worst | at most 6 mV | 0.069 mV / 0.124 mV, slow_hot | `main` |
+| Main bench: gain of the 100 kHz tone less 30 dB, typical / worst | within 0.5 dB | +0.033 dB / +0.078 dB, slow_hot | `main` |
+| Model's high-pass corner against the transistors', each gain and range | at most 10% | 2.61%, slow_cold | `model` |
+| Model's own high-pass corner, low / high range (project rows) | 0.6 to 1.5 / 6 to 15 kHz | 0.800 to 1.185 / 7.81 to 11.90 kHz | `model_corners` |
 | Decoder's self-checking bench around the model: failed checks | 0 | 0 | `logic_bench` |
 | Decoder's outputs still unknown in Icarus once the pins are driven | 0 | 0 | `logic_reset` |
 | Decoder, routed: worst setup slack at slow / worst slack at fast, 5% derate | at least 0 ns | 9.81 ns / 8.15 ns | `flow` |
 | Decoder, routed: violations left by detailed routing | 0 | 0 | `flow` |
-| Common-mode recovery from VSS / VDD (project rows) | at most 10 us | 3.19 us / 6.05 us, slow_cold | `steps` |
-| Differential step overshoot (project row) | at most 20% | 0.62%, fast_hot | `steps` |
+| Common-mode recovery from VSS / VDD (project rows) | at most 10 us | 3.19 us / 6.07 us, slow_cold | `steps` |
+| Differential step overshoot (project row) | at most 20% | 0.58%, fast_hot | `steps` |
+| Plain testbench: fallbacks / settle pulse at the op (project rows) | 0 / at most 0.3 V | 0 / 5.4 uV | `plain_op` |
+| Plain testbench: cases that needed stepping (project row) | 0 | 4 of 4 at every corner (pending) | `plain_op` |
+| Settle pulse at each bench's operating point (project rows `settle_off_*`) | at most 0.3 V | 8.3 uV | every AC bench |
 | HD3 at 200 kHz, 0.8 Vpp out, 30 dB (stretch, gates nothing) | at least 50 dB | 48.1 dB, fast_cold (missed) | `hd3` |
-| Leakage into XP, nominal devices (stretch, the plan's budget) | at most 0.2 nA | 0.284 nA, fast_hot (missed) | `leakage` |
+| Leakage into XP, nominal devices, no shunts (stretch, the plan's budget) | at most 0.2 nA | 0.375 nA, fast_hot (missed) | `leakage` |
 
 The cells' own rows, on their extracted netlists: the OTA's gain-bandwidth 100.1 MHz at slow_hot
-(at least 85), A2's gain 67.3 dB at slow_hot (at least 60), C0 4.50 to 5.50 pF a side (4.4 to 5.6).
-The planted faults were all caught: the Rd strings crossed (`main_offset_typical`), the range
-bypass at the wrong chain unit (`hp_corner_high`, a figure of the model), the decoder's clamp at 6
-(`logic_failures`) and one finger of A2's pair wired to the other side (LVS of A2).
+(at least 85), A2's gain 67.3 dB at slow_hot (at least 60), C0 4.50 to 5.50 pF a side (4.4 to 5.6),
+a chain unit 123.9 to 386.3 kOhm (105 to 445), the replica's unit error 0.011 to 1.91% (-1.5 to
+4.5) and the bias cell's copy ratio 0.998 to 1.032 (0.95 to 1.08). The planted faults were all
+caught: the Rd strings crossed (`main_offset_typical`, 1110 mV), the range bypass at the wrong
+chain unit (`model_corner_high`, 22.8 kHz, a figure of the model), the decoder's clamp at 6
+(`logic_failures`) and one finger of A2's pair wired to the other side (LVS of A2). No operating
+point of the run fell back to ngspice's transient op; one `ota_loop` run (slow_cold) stepped.
 
 The crossings of the specification's ranges (`make crossings`, run of 2026-12-23 21:09 on the
 design of this commit, `doc/crossings.md`) met every row at all six crossings except the stretch
@@ -100,9 +106,10 @@ power-up and gain-step settling and the correctable offset; at slow_cold the mod
   operating point more fragile and 1.8 times as slow per iteration; both networks stay on their
   schematics (`signoff/pending`, design notes). The top level is not drawn either: the wires
   between the cells carry estimated loads (`amidcoc_wires`).
-- **High range's centring.** Under mismatch the high range's corner at fast_cold comes within 15%
-  of its 15 kHz ceiling (12.76 to 12.89 kHz in two runs of 30 samples); its spread is wider than
-  centring can fit (`signoff/pending`).
+- **High range's centring.** Under mismatch the high range's corner reached 12.76 to 12.89 kHz at
+  fast_cold in two earlier runs of 30 samples, within 15% of its 15 kHz ceiling; in the CI run of
+  7388427 it spans 7.03 to 12.40 kHz. Its spread is wider than centring alone can fit at 15% a side
+  (`signoff/pending`).
 - **Stretch rows missed.** HD3 at 200 kHz reads below its 50 dB at fast_cold in the low range;
   the leakage into X exceeds the plan's 0.2 nA at fast_hot. Neither gates (results above).
 - **Leakage difference at X.** The kit's gate current has no local mismatch, so the offset row does
@@ -116,7 +123,6 @@ power-up and gain-step settling and the correctable offset; at slow_cold the mod
 - **Model.** The model's OTA slews at tens of mV/us, far below the transistors, so its large steps
   build up over microseconds; it has no switch charge injection and no nonlinearity of the signal
   chain, and 1 ns edges on its control lines can stop a transient (`doc/model_records.md`).
-- **CI time** is over the 30 minute aim (below).
 
 ## Setting up and testing a fresh machine
 
@@ -134,7 +140,10 @@ OTA, the chains, the replica and the bias cell, `amidcoc_*.toml` of kind analog)
 LVS and extraction and one row on the block, then the stage (`amidcoc.toml`). `signoff run CONFIG`
 prints one verdict as its last line, and only a last line of `SIGNOFF PASS` is signed off. While
 rows stand in `signoff/pending` it ends in `SIGNOFF OPEN`, as the stage does now.
-@CI_TIME@
+The `.ci/run` of 2026-12-24 on commit 7388427, in a fresh clone with an empty HOME on 8 cores, took
+984 s (16.4 minutes), the stage's configuration 875 s of it. With the chains, the replica and
+the bias cell extracted too (`make signoff-extracted`, same commit) the stage's configuration
+took 1302 s and ended as CI's does, every row met but the pending `plain_op_newton`.
 
 ## Pins
 

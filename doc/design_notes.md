@@ -338,12 +338,10 @@ which is not kept in the project.
 
 The offset row draws the kit's mismatch for transistors and resistors; the kit's gate current has
 none, so a leakage difference at X does not appear in it. `leakage` prints each side's leakage into
-X, which is the chain's own gate current less A2's: 0.28 nA a side at fast_hot with the low range's
-chain at 28.5 MOhm (CI run of 3d206e8, OTA, A2 and C0 extracted, nominal devices). The chains' own
-mismatch had moved the two sides apart by at most 0.015 nA in 30 samples (the offset bench before
-the measurement moved to a bench of its own, schematic OTA, 2026-12-23). A difference of 10% of
-0.28 nA times 28.5 MOhm puts 0.8 mV at the output, which with the simulated worst case of 1.19 mV
-(slow_hot, same CI run) gives 2.0 mV against the 6 mV limit.
+X without the shunts, which is the chain's own gate current less A2's: 0.375 nA a side at fast_hot
+with the low range's chain at 27.4 MOhm (CI run of 7388427, OTA, A2 and C0 extracted, nominal
+devices). A difference of 10% of 0.375 nA times 27.4 MOhm puts 1.03 mV at the output, which with
+the simulated worst case of 1.81 mV (fast_hot, same run) gives 2.8 mV against the 6 mV limit.
 
 ## Layout
 
