@@ -34,10 +34,14 @@ proc slurp {path} {
     return $text
 }
 
-# the class of a corner in the pick function below: supply (1.08, 1.2, 1.32 V) and temperature
+# the bounds of the pick function that the files define: supply (1.08, 1.2, 1.32 V) and temperature
+set vfast 1.26
+set vslow 1.14
+set tcold 20
+# the class of a corner under those bounds, as the pick function sorts it
 proc corner_class {vdd temp} {
-    if {$vdd > 1.26} { set s fast } elseif {$vdd < 1.14} { set s slow } else { return typical }
-    return [expr {$temp < 20 ? "${s}_cold" : "${s}_hot"}]
+    if {$vdd > $::vfast} { set s fast } elseif {$vdd < $::vslow} { set s slow } else { return typical }
+    return [expr {$temp < $::tcold ? "${s}_cold" : "${s}_hot"}]
 }
 
 # node -> list of values in the order of $corners
@@ -72,7 +76,7 @@ foreach c $corners {
             incr n
         }
     }
-    if {$n == 0} { error "nodeset: no node of the stage in $dir/nodes.ic" }
+    if {$n == 0} { error "nodeset: no node of the stage in $dir/nodes_r0.ic or nodes_r1.ic" }
 }
 foreach node $kept {
     foreach r {0 1} {
@@ -82,27 +86,23 @@ foreach node $kept {
     }
 }
 
-# ns_pick of a node's values in one range
-proc pick {node r} {
-    set vals {}
-    foreach v [dict get $::values $node,$r] { lappend vals [format %.6g $v] }
-    return "ns_pick([join $vals {, }])"
-}
-# the same with a value a range in each argument (ngspice's parameter expressions do not take a
+# ns_pick of a node's values; a node that moves by more than 1 mV between the ranges at some
+# corner gets a value a range in each argument (ngspice's parameter expressions do not take a
 # function call inside a conditional)
-proc pick2 {node} {
+proc pick {node} {
+    set moves 0
+    foreach a [dict get $::values $node,0] b [dict get $::values $node,1] {
+        if {abs($a - $b) > 1e-3} { set moves 1 }
+    }
     set vals {}
     foreach a [dict get $::values $node,0] b [dict get $::values $node,1] {
-        lappend vals "range > 0 ? [format %.6g $b] : [format %.6g $a]"
+        if {$moves} {
+            lappend vals "range > 0 ? [format %.6g $b] : [format %.6g $a]"
+        } else {
+            lappend vals [format %.6g $a]
+        }
     }
     return "ns_pick([join $vals {, }])"
-}
-# a node that moves by more than 1 mV between the ranges at some corner gets a value a range
-proc moves {node} {
-    foreach a [dict get $::values $node,0] b [dict get $::values $node,1] {
-        if {abs($a - $b) > 1e-3} { return 1 }
-    }
-    return 0
 }
 
 proc header {path what} {
@@ -116,7 +116,7 @@ proc header {path what} {
     puts $fh "* sources, as it does without a nodeset. Why each net: scripts/nodeset.tcl."
     puts $fh "* ns_on = 0 sets every guess to 0 V: with uic, ngspice starts a transient from the nodeset."
     puts $fh ".param ns_temp=27 ns_on=1"
-    puts $fh ".func ns_pick(tt, sh, sc, fh, fc) {ns_on * (vdd > 1.26 ? (ns_temp < 20 ? fc : fh) : (vdd < 1.14 ? (ns_temp < 20 ? sc : sh) : tt))}"
+    puts $fh ".func ns_pick(tt, sh, sc, fh, fc) {ns_on * (vdd > $::vfast ? (ns_temp < $::tcold ? fc : fh) : (vdd < $::vslow ? (ns_temp < $::tcold ? sc : sh) : tt))}"
     return $fh
 }
 
@@ -126,11 +126,7 @@ foreach {path what prefix} [list benches/stage_nodeset.inc "stage benches" xdut.
     set fh [header $path $what]
     foreach node $kept {
         set name [expr {[string match xdut.* $node] ? "$prefix[string range $node 5 end]" : $node}]
-        if {[moves $node]} {
-            puts $fh ".nodeset v($name)={[pick2 $node]}"
-        } else {
-            puts $fh ".nodeset v($name)={[pick $node 0]}"
-        }
+        puts $fh ".nodeset v($name)={[pick $node]}"
     }
     # the decoder's lines for the bench's code (6 and 7 act as 5) and range
     for {set k 0} {$k < 6} {incr k} {
