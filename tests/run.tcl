@@ -122,6 +122,19 @@ foreach {rscale want} {1 1002.4 2 501.2} {
     if {$status} { report hp_known$rscale 0 $log } else { near hp_known$rscale $figures [list corner_hz $want [expr {$want * 0.005}] pass_db 0 0.01] }
 }
 
+puts "tests: tone gain in a transient, on a known first-order high-pass"
+# -0.9691 dB at twice the corner and -0.2633 dB at four times; a factor of 2 in the resistor
+# moves the gain by 0.7 dB
+foreach {rscale want} {1 -0.9691 2 -0.2633} {
+    lassign [ngrun tone_known [dict create rscale $rscale]] status log figures
+    if {$status} { report tone_known$rscale 0 $log } else { near tone_known$rscale $figures [list gain_db $want 0.05] }
+}
+# no tone at the input, and a window that ends after the run: no gain may be printed
+foreach {label params} {tone_missing {atone 0} tone_late {wend 1100u}} {
+    lassign [ngrun tone_known $params] status log figures
+    report $label [expr {!$status && ![dict exists $figures gain_db]}] "exit $status, figures {$figures}"
+}
+
 puts "tests: the model bench's figures and error"
 source $root/scripts/model_procs.tcl
 # known error: 10% either side, and a factor of 2 reads 100%
