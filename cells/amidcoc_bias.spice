@@ -36,11 +36,9 @@ XCV3 VCM VSS cap_cmim w=26u l=26u
 XCV4 VCM VSS cap_cmim w=26u l=26u
 
 * settle timer
-* RAMP follows VDD up through XCS while the supply ramp is fast, and XMPU holds it at VDD while the
-* slope detector below sees VDD rise, down to well under the 1.08 mV/us of a 1 ms ramp; then the
+* RAMP follows VDD up through XCS and XMPK until the slope detector below works, and XMPU holds it
+* at VDD while the detector sees VDD rise, down to well under the 1.08 mV/us of a 1 ms ramp; then the
 * sink discharges it, so the delay counts from the end of the ramp for every ramp from 10 us to 1 ms.
-* The detector works from a supply of 0.5 V (fast_hot) to 0.9 V (slow_cold); below that, on ramps
-* slower than about 50 us, SETTLE may drop out until the supply reaches it, and then holds to the end.
 * 1.66 pF: about 21 us from VDD to the trip point at 52 nA, after the detector's release of 1 to 6 us;
 * four units of 16.65 um a side, the area of the 33.3 um plate, drawn as a 2 x 2 block
 XCS1 RAMP VDD cap_cmim w=16.65u l=16.65u
@@ -56,7 +54,10 @@ XMD2 D1 TD D2 VSS sg13_lv_nmos w=25u l=2u ng=25 ad=7.25p as=7.25p pd=64.5u ps=64
 XMD3 D2 TD D3 VSS sg13_lv_nmos w=25u l=2u ng=25 ad=7.25p as=7.25p pd=64.5u ps=64.5u
 XMD4 D3 TD D4 VSS sg13_lv_nmos w=25u l=2u ng=25 ad=7.25p as=7.25p pd=64.5u ps=64.5u
 XMD5 D4 TD VSS VSS sg13_lv_nmos w=25u l=2u ng=25 ad=7.25p as=7.25p pd=64.5u ps=64.5u
-XMS1 RAMP TD S1 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* sink enable, off until AL rises. A small gate: at VDD it leaks about 4 nA/um2 into the channel at
+* ff and 85 C, which the sink must carry too (8 um2 held RAMP at 37 mV at DC).
+XMSG RAMP AL S0 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+XMS1 S0 TD S1 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMS2 S1 TD S2 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMS3 S2 TD S3 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMS4 S3 TD S4 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
@@ -124,7 +125,10 @@ XMC3 CM CM VSS VSS sg13_lv_nmos w=1u l=8u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.5
 XMC4 O CM VSS VSS sg13_lv_nmos w=1.2u l=8u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
 * O rises only to CT, 0.25 to 0.65 V: a short nMOS, which beats XMPI's 100 nA at fast_hot with O at
 * 0.22 V and leaks 18 nA with O at 0.05 V there
-XMI SLOW O VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XMI SLOW O IG VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+* disarm: once SETTLE has fallen the detector can no longer pull SLOW low, so ripple and steps of the
+* supply after power-up leave RAMP discharged; the same size as XMI
+XMIG IG SETTLE VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
 * SLOW low while VDD rises: holds RAMP at VDD against the 52 nA sink with a wide margin
 XMPU RAMP SLOW RG VDD sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 * passes only while XMA holds A down, that is while X is regulated: when the detector's nA nodes
@@ -132,6 +136,23 @@ XMPU RAMP SLOW RG VDD sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.145p as=0.145p pd=1.58u
 * the stage's operating point failed in startup at fast_cold and slow_cold); 1 um long, fully on with
 * A 0.5 V below VDD
 XMPG RG A VDD VDD sg13_lv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+
+* power-on level
+* AL rises once the detector regulates X (XMPG2, a copy of XMPG) and then stays high through the
+* hold path for as long as VDD/2 exceeds XMPF1's Vsg at the current of XMAL, so a supply step that
+* unsettles the detector leaves it high. A dip of the supply below that level, about 0.35 V
+* (fast_hot) to 0.85 V (slow_cold), lets XMAL pull AL down, XMPK pulls RAMP up, and the pulse fires
+* again as the supply comes back.
+* Until AL rises XMPK holds RAMP at VDD and XMSG keeps the sink off, so SETTLE does not drop out
+* while the detector is still dead on a slow ramp.
+XMPG2 AL A VDD VDD sg13_lv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* 1/8 on TD: about 60 nA
+XMAL AL TD VSS VSS sg13_lv_nmos w=1u l=8u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* hold path, on while RAMP is discharged; W/L of 4 on VCM sets the level
+XMPF1 F VCM VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMPF2 AL RAMP F VDD sg13_lv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* 8 um long: off with AL a few mV below VDD, and still well above the leakage of RAMP below AL's rise
+XMPK RAMP AL VDD VDD sg13_lv_pmos w=1u l=8u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * settle pulse driver
 * No positive feedback: a snap-action pull-down on RAMP stalled ngspice's transient at the trip.

@@ -173,9 +173,8 @@ not built yet says so, and that part stands in ``signoff/pending``.
      - serious
      - A slope detector with a standing current in every node (4 pF into a regulated common gate,
        compared with a matched diode) holds RAMP at VDD while the supply rises, down to well under
-       the 1.2 mV/us of a 1 ms ramp; the pulse ends 21.8 to 27.0 us after ramps of 10 us to 1 ms in
-       a bench of the bias cell alone. Below 0.5 to 0.9 V of supply the detector is off (design
-       notes).
+       the 1.2 mV/us of a 1 ms ramp; the pulse ends 22.8 to 27.7 us after ramps of 10 us to 1 ms
+       (``bias_block``, extracted).
      - ``startup`` adds a 1 ms ramp at GAIN 5 in the low range (project row ``startup_slow_ramp``)
        and watches 250 us past each ramp's end, at every corner.
    * - ``ota_loop``'s runs printed "Pivot for step ... not found" at typical.
@@ -281,3 +280,7 @@ a run on that commit's sources.
        gradient across its axis; the offset row draws only random mismatch, so a gradient's share
        is not simulated (open in the README's known weaknesses); A2 was not redrawn.
      - ``model`` and ``model_corners`` at every corner; the benches' notes.
+   * - A supply step or ripple after power-up fired the settle pulse again (corner 110 kHz).
+     - serious
+     - The pulse's end disarms the slope detector; a power-on level re-arms it.
+     - ``supply_ripple``, ``supply_step``, ``bias_block``.

@@ -15,10 +15,13 @@
 #   T5..T1   the timer's stacks, one row a level: XMDk in 12 and 13 fingers with the sink XMSk and
 #            the detector bias XMQk (one finger each) between them, a dummy at each end; every
 #            row the same, so the 1/25 ratio holds level by level
+#   NL       XMAL XMIG XMSG: the sink's enable XMSG over XMS1, the disarm XMIG under XMI, XMAL
+#            under the TD drop
 #   ND2      XMC3 XMC4 (the comparator's mirror, side by side, same orientation), XMI XMN3 XMN2,
 #            XMAS XMA
 #   ND1      D E E | S | E E E D: the reference diode XMER (E) round the sensing diode XMED (S)
 #   PW       XM1 in an NWell on X, XMC1 XMC2 (side by side, same orientation) in an NWell on CT
+#   P0       XMPK XMPG2 XMPF2 XMPF1: the power-on level, at the bottom of the NWell
 #   P4       XMPA XMPT XMPI (gates at PGATE), XMPU XMPG XMP5 XMP6
 #   P3a/P3b  XMPS (32 fingers in four parts) round XMPR and XMPB: S R B R S / S S
 #   P1/P2    the outputs, two fingers a unit, common centroid over the two rows:
@@ -27,10 +30,11 @@
 #   right    XCS (2 x 2 units of 16.65 um) and XCD (2 x 2 units of 26 um) over XCV
 # Wiring: Metal1 in the devices, from supply strips down to the tie strip under each row and
 # from strips down to tracks under narrow devices; Metal2 horizontal tracks, Metal3 vertical
-# drops, Metal4 from the capacitors' plates to the drops, Metal5 and TopMetal1 only at the
-# capacitors. nMOS rows and the divider sit in a pSD tie ring to VSS with a strip under every row,
-# pMOS rows in one NWell with an nSD tie ring to VDD. Magic writes rppd without EXTBlock (111/0);
-# the cell's MASKHINTS_EXTBLOCK property adds it.
+# drops (VCM's from the divider to XMPF1 inside the ring's right side), Metal4 from the
+# capacitors' plates to the drops, Metal5 and TopMetal1 only at the capacitors. nMOS rows and
+# the divider sit in a pSD tie ring to VSS with a strip under every row, pMOS rows in one NWell
+# with an nSD tie ring to VDD. Magic writes rppd without EXTBlock (111/0); the cell's
+# MASKHINTS_EXTBLOCK property adds it. The NWell ends under the top of XCS: 135.5 x 165.8 um.
 
 source [file join [file dirname [info script]] layout_procs.tcl]
 
@@ -64,8 +68,15 @@ set bias_table {
     XMC3  nmos  1   8    1
     XMC4  nmos  1.2 8    1
     XMI   nmos  3   0.13 1
+    XMIG  nmos  3   0.13 1
     XMPU  pmos  0.5 1    1
     XMPG  pmos  1   1    1
+    XMSG  nmos  0.5 0.5  1
+    XMAL  nmos  1   8    1
+    XMPG2 pmos  1   1    1
+    XMPF1 pmos  4   1    1
+    XMPF2 pmos  1   1    1
+    XMPK  pmos  1   8    1
     XMN2  nmos  0.3 2    1
     XMP5  pmos  0.6 2    1
     XMN3  nmos  1   0.13 1
@@ -156,6 +167,23 @@ proc bias_alt {a b nf} {
     set nets [list $a]
     for {set k 1} {$k <= $nf} {incr k} { lappend nets [expr {$k % 2 ? $b : $a}] }
     return $nets
+}
+
+# A row of single-finger devices at given centres x, each under the drops it joins: spec
+# {inst dev gnet nets x} ...
+proc bias_place {row ytop tiey spec} {
+    global lay_rows lay_dev
+    set insts {}
+    foreach d $spec {
+        lassign $d inst dev gnet nets x
+        lay_mos $inst $dev 1 $x $ytop $gnet $nets
+        lappend insts $inst
+    }
+    set d0 $lay_dev([lindex $insts 0])
+    set d1 $lay_dev([lindex $insts end])
+    set xa [expr {[dict get $d0 x] - [dict get $d0 hw]}]
+    set xb [expr {[dict get $d1 x] + [dict get $d1 hw]}]
+    set lay_rows($row) [list ytop $ytop insts $insts tiey $tiey xa $xa xb $xb]
 }
 
 # The divider: two chains of n units (w x l) standing at 2 um, bottom heads at yB; chain A (XRV1,
@@ -308,7 +336,7 @@ proc bias_build {} {
         set dn [expr {$k == 5 ? "VSS" : "D$k"}]
         set dp [expr {$k == 1 ? "TD" : "D[expr {$k - 1}]"}]
         set sn [expr {$k == 5 ? "VSS" : "S$k"}]
-        set sp [expr {$k == 1 ? "RAMP" : "S[expr {$k - 1}]"}]
+        set sp "S[expr {$k - 1}]"
         set qn [expr {$k == 5 ? "VSS" : "Q$k"}]
         set qp [expr {$k == 1 ? "PS" : "Q[expr {$k - 1}]"}]
         set snets [expr {$k % 2 ? [list $sp $sn] : [list $sn $sp]}]
@@ -326,20 +354,31 @@ proc bias_build {} {
         bias_wire_row T$k $tr {} VSS TD
     }
 
+    # ---- NL: the sink's enable XMSG over XMS1 (its RAMP strip under the RAMP drop), the disarm
+    # XMIG under XMI, and XMAL under the TD drop, which joins its gate line
+    lassign [bias_next 3 2 0] tie y
+    lappend ties $tie
+    bias_place NL $y [expr {$tie + 0.5}] {
+        {XMAL XMAL TD     {VSS AL}  -24.0}
+        {XMIG XMIG SETTLE {VSS IG}  -11.245}
+        {XMSG XMSG AL     {RAMP S0} -5.56}
+    }
+    bias_wire_row NL {AL -1.4 IG -0.7 RAMP -0.7 S0 -0.7} {SETTLE 0.6 AL 1.4} VSS TD
+
     # ---- ND2: the comparator's mirror, the inverters' nMOS, the regulation amplifier
     lassign [bias_next 4 3 1] tie y
     lappend ties $tie
     lay_row ND2 $y 1.0 [expr {$tie + 0.5}] {
         {XMC3 XMC3 1 CM   {CM VSS}}
         {XMC4 XMC4 1 CM   {O VSS}}
-        {XMI  XMI  1 O    {SLOW VSS}}
+        {XMI  XMI  1 O    {SLOW IG}}
         {XMN3 XMN3 1 TRIP {SETTLE VSS}}
         {XMN2 XMN2 1 RAMP {TRIP VSS}}
         {XMAS XMAS 1 AS   {VSS AS}}
         {XMA  XMA  1 X    {AS A}}
     }
-    bias_wire_row ND2 [dict create O -0.7 SLOW -0.7 SETTLE -0.7 AS -0.7 A -0.7 TRIP [bias_under 4 0]] \
-        {CM 0.6 O 1.4 TRIP 2.2 RAMP 0.6 X 0.6} VSS
+    bias_wire_row ND2 [dict create O -0.7 SLOW -0.7 SETTLE -0.7 AS -0.7 A -0.7 TRIP [bias_under 4 0] \
+        IG [bias_under 4 0]] {CM 0.6 O 1.4 TRIP 2.2 RAMP 0.6 X 0.6} VSS
 
     # ---- ND1: the detector's diodes, XMED between the fingers of XMER
     lassign [bias_next 0.5 2 0] tie y
@@ -367,11 +406,22 @@ proc bias_build {} {
     set bias_cur [expr {$bias_cur + 0.5}]
     set ntop [expr {$bias_cur + 0.6}]
 
-    # ---- pMOS rows in one NWell, from its nSD ring's lower edge (P4's tie strip)
+    # ---- pMOS rows in one NWell, from its nSD ring's lower edge (P0's tie strip)
     set nwb [expr {$ntop + 1.4}]
     set bias_cur [expr {$nwb + 0.3 - 0.5}]
     set pties {}
+    # P0: the power-on level; the shift puts XMPK's gate under the AL drop (x = -7.3), XMPG2's
+    # next to the A drop
+    lassign [bias_next 4 2 0] tie y
+    lay_row P0 $y 1.0 [expr {$tie + 0.5}] {
+        {XMPK  XMPK  1 AL   {VDD RAMP}}
+        {XMPG2 XMPG2 1 A    {VDD AL}}
+        {XMPF2 XMPF2 1 RAMP {AL F}}
+        {XMPF1 XMPF1 1 VCM  {F VDD}}
+    } -3.28
+    bias_wire_row P0 {AL -0.7 F -0.7 RAMP -1.4} {AL 0.6 A 0.6 RAMP 0.6 VCM 1.4} VDD
     lassign [bias_next 2 4 0] tie y
+    lappend pties $tie
     lay_row P4 $y 1.0 [expr {$tie + 0.5}] {
         {XMPA XMPA 4 PGATE {A VDD A VDD A}}
         {XMPT XMPT 1 PGATE {CT VDD}}
@@ -518,28 +568,39 @@ proc bias_finish {saveunits} {
     lay_drop PS 3.0
     lay_drop X -4.68 [list $ybD]
     bias_m4 $ybD [list -4.68 $xsD] [list $xsD]
-    # RAMP: T1 and ND2 at x = -6, P4 and XCS at x = 10.32
+    # RAMP: NL and ND2 at x = -6, P0, P4 and XCS at x = 10.32, joined by Metal4 at ND1's tie
+    # strip (yR); the Metal4 lines below run over PW (from ym)
+    set yNL [dict get $::lay_rows(NL) ytop]
     set yN2 [dict get $::lay_rows(ND2) ytop]
+    set yP0 [dict get $::lay_rows(P0) ytop]
     set yP4 [dict get $::lay_rows(P4) ytop]
-    lay_drop RAMP -6.0 {92.0} [expr {$yN2 - 10}] [expr {$yN2 + 1}]
-    lay_drop RAMP 10.32 [list 92.0 $ybS] [expr {$yP4 - 1}] [expr {$yP4 + 3}]
-    bias_m4 92.0 {-6.0 10.32}
+    set ym [expr {[dict get $::lay_rows(ND1) ytop] + 2.0}]
+    set yR [expr {$ym - 4.3}]
+    lay_drop RAMP -6.0 [list $yR] [expr {$yNL - 1}] [expr {$yN2 + 1}]
+    lay_drop RAMP 10.32 [list $yR $ybS] [expr {$yP0 - 2}] [expr {$yP4 + 3}]
+    bias_m4 $yR {-6.0 10.32}
     bias_m4 $ybS [list 10.32 $xsS] [list $xsS]
-    # the detector's and the driver's nets between ND2 and P4
-    foreach {net y xlo xhi} {TRIP 96.3 -8.6 15.68 SETTLE 97.0 -9.69 19.36 SLOW 97.7 -12.2 4.64 \
-            A 98.5 30.86 -2.34 CM 99.3 -16.0 -0.69} {
+    # the detector's and the driver's nets between NL and P4
+    set yup [expr {$ym + 3.7}]
+    foreach {net dy xlo xhi} {TRIP 0 -8.6 15.68 SETTLE 0.7 -9.69 19.36 SLOW 1.4 -12.2 4.64 \
+            A 2.2 30.86 -2.34 CM 3.0 -16.0 -0.69} {
+        set y [expr {$ym + $dy}]
+        lay_drop $net $xlo [list $y] $yNL [expr {$yN2 + 3}]
         if {$net eq "A"} {
-            lay_drop $net $xlo [list $y] [expr {$yN2 - 5}] [expr {$yN2 + 3}]
-            lay_drop $net $xhi [list $y] 100 [expr {$yP4 + 3}]
+            lay_drop $net $xhi [list $y] $yup [expr {$yP4 + 3}]
         } elseif {$net eq "CM"} {
-            lay_drop $net $xlo [list $y] [expr {$yN2 - 5}] [expr {$yN2 + 3}]
-            lay_drop $net $xhi [list $y] 100 [expr {$yP4 - 3}]
+            lay_drop $net $xhi [list $y] $yup [expr {$yP4 - 3}]
         } else {
-            lay_drop $net $xlo [list $y] [expr {$yN2 - 5}] [expr {$yN2 + 3}]
             lay_drop $net $xhi [list $y] [expr {$yP4 - 1}] [expr {$yP4 + 4}]
         }
         bias_m4 $y [list $xlo $xhi]
     }
+    # S0 from T1 to NL, IG from NL to ND2, AL from NL to P0; VCM from the divider's track at the
+    # bottom to P0, past the rows' right ends
+    lay_drop S0 -4.02
+    lay_drop IG -10.99
+    lay_drop AL -7.3
+    lay_drop VCM 36.0
     lay_drop O -13.5
     lay_drop CT 2.0
     lay_drop D -3.99
@@ -564,7 +625,7 @@ proc bias_finish {saveunits} {
         SETTLE m2 [lay_sx XMP6 0] [expr {$yP4 - 0.47}]] {
         lay_label $net $layer $x $y [incr i]
     }
-    lay_label RAMP m2 [lay_sx XMS1 0] [expr {[dict get $::lay_rows(T1) ytop] - 0.7}]
+    lay_label RAMP m2 [lay_sx XMSG 0] [expr {[dict get $::lay_rows(NL) ytop] - 0.7}]
     lay_label PGATE m2 0 [expr {[dict get $::lay_rows(NM2) ytop] - 2.3}]
     lay_label TD m2 [lay_sx XMP4 0] [expr {$yP1 - 3.0}]
     lay_label X m3 -4.68 80.0

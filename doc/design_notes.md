@@ -194,11 +194,9 @@ which is not kept in the project.
     and the stage's op failed; XMC4 is 20% wide (equal inputs read no slope), and XMPG passes XMPU
     only while X is regulated.
   In a bench of the bias cell alone (ramps of 10, 100 and 300 us and 1 ms at the five corners) the
-  pulse ends 21.8 to 27.0 us after the ramp. Left open: below 0.5 to 0.9 V of supply (0.84 to
-  0.90 V at slow_cold) the detector is off, so on ramps slower than about 50 us SETTLE drops out
-  until the supply reaches that level, and holds from there to 20 to 30 us past the end; the stage's
-  start-up rows do not see it. A supply that rises faster than about 0.3 to 0.5 mV/us (ripple of a
-  few mV at 100 kHz) holds the pulse on; no bench covers that yet. The comparator's mismatch was not
+  pulse ended 21.8 to 27.0 us after the ramp. Two faults of this cut are mended below (settle
+  pulse after power-up): below the detector's working supply SETTLE dropped out on slow ramps, and
+  any rise of the supply after power-up fired the pulse again. The comparator's mismatch was not
   simulated (sized for 1 to 3 mV against 12 to 20 mV of margin).
 - With the OTA and A2 extracted, the stage's operating point failed at fast_cold for some codes
   (two of twelve `hpf` cases with the OTA extracted, more with A2), and ngspice's transient-op
@@ -333,6 +331,47 @@ which is not kept in the project.
 - **Straight source stepping, once more.** `gminsteps=0` with the nine-net nodeset, `hpf_mismatch`
   and `offset` at fast_cold, 30 samples (`signoff sim`, 2026-12-24): 7 samples fell back against 1
   with gmin stepping, and one `offset` run-on stopped on 'timestep too small'. Not taken.
+
+## Settle pulse after power-up
+
+- **Ripple and steps of the supply fired the pulse again.** A 10 mV supply step in 1 us, 290 us
+  after power-up, set SETTLE high at every corner (1.09 to 1.33 V, `supply_step`), and a 2 mVpp
+  100 kHz ripple did at fast_cold (1.32 V, corner 110.5 kHz, `supply_ripple`); schematic cells
+  with the OTA, A2 and C0 extracted, `signoff sim` on commit 21b0b4a. With the bias cell, the chains
+  and the replica extracted too the ripple fired it at fast_hot as well, and at typical the
+  transient stopped on 'timestep too small'. The step's second pulse left an offset at its release
+  that read as a corner of 0.437 kHz at slow_hot. Cause: XCD turns every rise of VDD into a slope
+  current, the comparator's threshold of 1.6 IP (near 1 nA) cannot tell a power-up ramp from ripple
+  or a load step, and nothing disarmed the detector once the pulse had ended. Fix: XMIG in series
+  with XMI lets the detector pull SLOW low only while SETTLE is high, so once the pulse has fallen
+  RAMP stays discharged whatever the supply does. The benches' tone is 1 mV: with 10 mV at the
+  source (0.38 V peak out at 2 kHz) the chains' rectification (design review) left X's common mode
+  33 mV low at slow_cold and the corner read 29% above its AC value without any disturbance.
+- **Disarming on SETTLE alone lost the pulse on slow ramps.** Below its working supply (0.43 V at
+  fast_hot to 0.78 V at slow_cold on a 1 ms ramp) the detector cannot hold RAMP, and the sink,
+  which works from 0.3 to 0.45 V of supply, discharged it: SETTLE dropped out and, disarmed, never
+  came back. Fix: a power-on level AL. Until it rises XMSG keeps the sink off and XMPK holds RAMP
+  at VDD. It is set by a copy of XMPG (the detector regulates X) and held through XMPF1 and XMPF2
+  while VDD/2 exceeds XMPF1's Vsg at XMAL's 60 nA, so it falls, and the pulse fires again, only
+  when the supply dips below that level. Attempts:
+  1. AL from the detector alone (XMPG2 against XMAL): a falling 10 mV step pulled X down through
+     XCD, XMA let go of A, AL fell and the pulse fired (typical, slow_hot, slow_cold). X recovers
+     from a fall only through IP, under 2 nA into XCD's 4 pF.
+  2. A level alone (a pMOS on VCM against XMAL): its trip spread 0.51 to 0.92 V over the corners
+     against the detector's 0.43 to 0.78 V, and during a 1 ms ramp, with IBIAS still rising, it
+     rose at 0.42 V at fast_hot, before the detector worked; the pulse was lost there.
+  3. The set by the detector and the hold by the level together, as in the cell.
+- **XMSG's gate leaked into RAMP.** Drawn 1 x 8 um on top of the sink stack, its gate at VDD put
+  about 4 nA/um2 into the channel at ff and 85 C, which held RAMP at 37 mV at DC (0.57 mV before).
+  At 0.5 x 0.5 um it holds RAMP at 2.2 mV there.
+- Results, bias cell alone on its extracted netlist (`bias_block`, `signoff run
+  signoff/amidcoc_bias.toml`): the pulse ends 22.8 (fast_hot) to 27.7 us (slow_cold) after ramps of
+  10 us, 100 us, 300 us and 1 ms with no drop-out; SETTLE stays under 6 uV after the ripple and the
+  step; the highest dip level, in steps of 0.05 V, that fires it again is 0.4 V at fast_hot, 0.8 V
+  at slow_cold and 0.6 V at the other corners. In the stage, with the bias cell, the chains, the
+  replica, the OTA, A2 and C0 extracted (`signoff sim` of `supply_ripple` and `supply_step` at the
+  five corners), SETTLE stays under 6.3 uV after both disturbances and the corner reads 0.773 to
+  1.168 kHz. The stage's figures on the bias cell's schematic are in the README.
 
 ## Offset budget
 
