@@ -5,14 +5,14 @@ amidcoc_bias alone: each output's copy of IBIAS, the settle pulse, and the suppl
 * its fall through half the supply, with nothing on SETTLE but the cell's own wiring. After a 10 us
 * ramp the supply is disturbed at 150 us: a 2 mVpp 100 kHz ripple, a 10 mV step in 1 us, or a dip
 * for 20 us (1 us down, 10 us back up) to levels from 1.0 V down to 0.3 V; the highest level that
-* fires the pulse again is the power-on level. Last, the ripple rides on the supply from the start
-* of a 10 us ramp, and the pulse is timed from the end of the ramp (1e4 us where it has not ended
-* 290 us later).
+* fires the pulse again is the power-on level. Last, a 1 mVpp and a 2 mVpp 100 kHz ripple ride on
+* the supply from the start of a 10 us ramp, and the pulse is timed from the end of the ramp (1e4 us
+* where it has not ended 290 us later).
 .option num_threads=1
 
-.param ramp=10u dist=-1 vlow=0.3
+.param ramp=10u dist=-1 vlow=0.3 ramp_ripple=1m
 VDC vdc 0 dc {vdd} PWL(0 0 {ramp} {vdd})
-VRIP vrip vdc dc 0 SIN(0 {dist == 0 || dist == 3 ? 1m : 0} 100k {dist == 3 ? 0 : 150u})
+VRIP vrip vdc dc 0 SIN(0 {dist == 0 ? 1m : (dist == 3 ? ramp_ripple : 0)} 100k {dist == 3 ? 0 : 150u})
 VDD vdd vrip dc 0 PWL(0 0 150u 0 151u {dist == 1 ? 10m : (dist == 2 ? vlow - vdd : 0)}
 + 171u {dist == 1 ? 10m : (dist == 2 ? vlow - vdd : 0)} 181u {dist == 1 ? 10m : 0})
 IBIAS vdd ibias dc 10u PWL(0 0 {ramp} 10u)
@@ -95,17 +95,24 @@ foreach v 1.0 0.95 0.9 0.85 0.8 0.75 0.7 0.65 0.6 0.55 0.5 0.45 0.4 0.35 0.3
 end
 echo "poweron_level_v = $level"
 
-* the ripple from the start of the ramp
+* the ripple from the start of the ramp, 1 mVpp and 2 mVpp
 alterparam dist = 3
-reset
-tran 0.05u 300u 0 0.1u
-let vh = v(vdd)[length(v(vdd)) - 1] / 2
-let ripple_pulse_us = 1e4
-meas tran settle_end max v(settle) from=250u to=300u
-if settle_end < vh
-  meas tran tfall when v(settle)=vh fall=last
-  let ripple_pulse_us = (tfall - 10u) * 1e6
+foreach a 0.5m 1m
+  alterparam ramp_ripple = $a
+  reset
+  tran 0.05u 300u 0 0.1u
+  let vh = v(vdd)[length(v(vdd)) - 1] / 2
+  let pulse_us = 1e4
+  meas tran settle_end max v(settle) from=250u to=300u
+  if settle_end < vh
+    meas tran tfall when v(settle)=vh fall=last
+    let pulse_us = (tfall - 10u) * 1e6
+  end
+  if $a = 0.5m
+    echo "ripple1_pulse_us = $&pulse_us"
+  else
+    echo "ripple2_pulse_us = $&pulse_us"
+  end
 end
-echo "ripple_pulse_us = $&ripple_pulse_us"
 .endc
 .end

@@ -54,14 +54,14 @@ XMD2 D1 TD D2 VSS sg13_lv_nmos w=25u l=2u ng=25 ad=7.25p as=7.25p pd=64.5u ps=64
 XMD3 D2 TD D3 VSS sg13_lv_nmos w=25u l=2u ng=25 ad=7.25p as=7.25p pd=64.5u ps=64.5u
 XMD4 D3 TD D4 VSS sg13_lv_nmos w=25u l=2u ng=25 ad=7.25p as=7.25p pd=64.5u ps=64.5u
 XMD5 D4 TD VSS VSS sg13_lv_nmos w=25u l=2u ng=25 ad=7.25p as=7.25p pd=64.5u ps=64.5u
-* sink enable, off until AL rises. A small gate: at VDD it leaks about 4 nA/um2 into the channel at
-* ff and 85 C, which the sink must carry too (8 um2 held RAMP at 37 mV at DC).
-XMSG RAMP AL S0 VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
-XMS1 S0 TD S1 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMS1 RAMP TD S1 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMS2 S1 TD S2 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMS3 S2 TD S3 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMS4 S3 TD S4 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMS5 S4 TD VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+XMS5 S4 TD S5 VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* sink enable, off until AL rises; at the foot of the stack, where the current that its gate, at
+* VDD, puts into the channel (about 4 nA/um2 at ff and 85 C) flows to VSS and not into RAMP
+XMSG S5 AL VSS VSS sg13_lv_nmos w=1u l=2u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 
 * slope detector bias
 * a second 1/25 copy of the diode stack, 50 nA, the same stack as the sink

@@ -14,9 +14,9 @@
 #   NM2      D A B B A D: XMNT (A) and XMNC (B) straight above their lower devices, gates at IBIAS
 #   T5..T1   the timer's stacks, one row a level: XMDk in 12 and 13 fingers with the sink XMSk and
 #            the detector bias XMQk (one finger each) between them, a dummy at each end; every
-#            row the same, so the 1/25 ratio holds level by level
-#   NL       XMAL XMIG XMSG: the sink's enable XMSG over XMS1, the disarm XMIG under XMI, XMAL
-#            under the TD drop
+#            row the same, so the 1/25 ratio holds level by level; in T5 the sink's enable XMSG,
+#            of the dummy's size, stands in for the left dummy, its gate on a drop of AL
+#   NL       XMAL XMIG: the disarm XMIG under XMI, XMAL under the TD drop
 #   ND2      XMC3 XMC4 (the comparator's mirror, side by side, same orientation), XMI XMN3 XMN2,
 #            XMAS XMA
 #   ND1      D E E | S | E E E D: the reference diode XMER (E) round the sensing diode XMED (S)
@@ -71,7 +71,7 @@ set bias_table {
     XMIG  nmos  3   0.13 1
     XMPU  pmos  0.5 1    1
     XMPG  pmos  1   1    1
-    XMSG  nmos  0.5 0.5  1
+    XMSG  nmos  1   2    1
     XMAL  nmos  1   8    1
     XMPG2 pmos  1   1    1
     XMPF1 pmos  4   1    1
@@ -137,6 +137,12 @@ proc bias_wire_row {row tracks gtracks sups {gline ""}} {
         }
         if {$gnet eq $gline} {
             lappend gi $inst
+        } elseif {[dict exists $gtracks $gnet] && [dict get $gtracks $gnet] eq "bar"} {
+            # a gate of its own in a row without gate tracks: Metal1 over its bar, for a drop
+            set xa [expr {$x - $hw + 0.15}]
+            set xb [expr {$x + $hw - 0.15}]
+            lay_paint m1 $xa [expr {$ytop - 0.08}] $xb [expr {$ytop + 0.28}]
+            lappend lay_lines($gnet) [list [expr {$ytop + 0.1}] $xa $xb]
         } else {
             lay_gate_track $row $inst $gtracks $gnet $x $diode $nf
         }
@@ -335,14 +341,15 @@ proc bias_build {} {
         lappend ties $tie
         set dn [expr {$k == 5 ? "VSS" : "D$k"}]
         set dp [expr {$k == 1 ? "TD" : "D[expr {$k - 1}]"}]
-        set sn [expr {$k == 5 ? "VSS" : "S$k"}]
-        set sp "S[expr {$k - 1}]"
+        set sn "S$k"
+        set sp [expr {$k == 1 ? "RAMP" : "S[expr {$k - 1}]"}]
         set qn [expr {$k == 5 ? "VSS" : "Q$k"}]
         set qp [expr {$k == 1 ? "PS" : "Q[expr {$k - 1}]"}]
         set snets [expr {$k % 2 ? [list $sp $sn] : [list $sn $sp]}]
         set qnets [expr {$k % 2 ? [list $qn $qp] : [list $qp $qn]}]
+        set left [expr {$k == 5 ? {XMSG XMSG 1 AL {VSS S5}} : [list XDT_${k}0 XDT 1 VSS {VSS VSS}]}]
         lay_row T$k $y 0.6 [expr {$tie + 0.5}] [list \
-            [list XDT_${k}0 XDT 1 VSS {VSS VSS}] \
+            $left \
             [list XMD${k}_0 XMD 12 TD [bias_alt $dn $dp 12]] \
             [list XMS$k XMS 1 TD $snets] \
             [list XMQ$k XMQ 1 TD $qnets] \
@@ -351,19 +358,18 @@ proc bias_build {} {
         set tr [dict create $sp -0.7 $sn -0.7 $qp -0.7 $qn -0.7]
         if {$k > 1} { dict set tr $dp $du0 }
         if {$k < 5} { dict set tr $dn $du1 }
-        bias_wire_row T$k $tr {} VSS TD
+        if {$k == 5} { dict set tr S5 $du1 }
+        bias_wire_row T$k $tr {AL bar} VSS TD
     }
 
-    # ---- NL: the sink's enable XMSG over XMS1 (its RAMP strip under the RAMP drop), the disarm
-    # XMIG under XMI, and XMAL under the TD drop, which joins its gate line
+    # ---- NL: the disarm XMIG under XMI, and XMAL under the TD drop, which joins its gate line
     lassign [bias_next 3 2 0] tie y
     lappend ties $tie
     bias_place NL $y [expr {$tie + 0.5}] {
         {XMAL XMAL TD     {VSS AL}  -24.0}
         {XMIG XMIG SETTLE {VSS IG}  -11.245}
-        {XMSG XMSG AL     {RAMP S0} -5.56}
     }
-    bias_wire_row NL {AL -1.4 IG -0.7 RAMP -0.7 S0 -0.7} {SETTLE 0.6 AL 1.4} VSS TD
+    bias_wire_row NL {AL -1.4 IG -0.7} {SETTLE 0.6} VSS TD
 
     # ---- ND2: the comparator's mirror, the inverters' nMOS, the regulation amplifier
     lassign [bias_next 4 3 1] tie y
@@ -568,15 +574,17 @@ proc bias_finish {saveunits} {
     lay_drop PS 3.0
     lay_drop X -4.68 [list $ybD]
     bias_m4 $ybD [list -4.68 $xsD] [list $xsD]
-    # RAMP: NL and ND2 at x = -6, P0, P4 and XCS at x = 10.32, joined by Metal4 at ND1's tie
+    # RAMP: T1 and ND2 at x = -6, P0, P4 and XCS at x = 10.32, joined by Metal4 at ND1's tie
     # strip (yR); the Metal4 lines below run over PW (from ym)
+    set yT1 [dict get $::lay_rows(T1) ytop]
+    set yT5 [dict get $::lay_rows(T5) ytop]
     set yNL [dict get $::lay_rows(NL) ytop]
     set yN2 [dict get $::lay_rows(ND2) ytop]
     set yP0 [dict get $::lay_rows(P0) ytop]
     set yP4 [dict get $::lay_rows(P4) ytop]
     set ym [expr {[dict get $::lay_rows(ND1) ytop] + 2.0}]
     set yR [expr {$ym - 4.3}]
-    lay_drop RAMP -6.0 [list $yR] [expr {$yNL - 1}] [expr {$yN2 + 1}]
+    lay_drop RAMP -6.0 [list $yR] [expr {$yT1 - 2}] [expr {$yN2 + 1}]
     lay_drop RAMP 10.32 [list $yR $ybS] [expr {$yP0 - 2}] [expr {$yP4 + 3}]
     bias_m4 $yR {-6.0 10.32}
     bias_m4 $ybS [list 10.32 $xsS] [list $xsS]
@@ -595,11 +603,11 @@ proc bias_finish {saveunits} {
         }
         bias_m4 $y [list $xlo $xhi]
     }
-    # S0 from T1 to NL, IG from NL to ND2, AL from NL to P0; VCM from the divider's track at the
-    # bottom to P0, past the rows' right ends
-    lay_drop S0 -4.02
+    # IG from NL to ND2, AL from NL to P0 and from XMSG's gate in T5 to NL; VCM from the
+    # divider's track at the bottom to P0, past the rows' right ends
     lay_drop IG -10.99
-    lay_drop AL -7.3
+    lay_drop AL -7.3 {} [expr {$yNL - 2}]
+    lay_drop AL [lay_x XMSG] {} [expr {$yT5 - 1}] $yNL
     lay_drop VCM 36.0
     lay_drop O -13.5
     lay_drop CT 2.0
@@ -625,7 +633,7 @@ proc bias_finish {saveunits} {
         SETTLE m2 [lay_sx XMP6 0] [expr {$yP4 - 0.47}]] {
         lay_label $net $layer $x $y [incr i]
     }
-    lay_label RAMP m2 [lay_sx XMSG 0] [expr {[dict get $::lay_rows(NL) ytop] - 0.7}]
+    lay_label RAMP m2 [lay_sx XMS1 0] [expr {[dict get $::lay_rows(T1) ytop] - 0.7}]
     lay_label PGATE m2 0 [expr {[dict get $::lay_rows(NM2) ytop] - 2.3}]
     lay_label TD m2 [lay_sx XMP4 0] [expr {$yP1 - 3.0}]
     lay_label X m3 -4.68 80.0

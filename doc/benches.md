@@ -32,7 +32,7 @@ digital pins are driven through 1 kOhm. Gains are taken from the input pins.
 | `model_corners` | the model's high-pass corners with its parameters from the blocks at the corner (`scripts/model_bench.tcl corners`) | `model_low_khz`, `model_high_khz` |
 | `rc_chain_block` | the chain alone, extracted: resistance per unit with the gate 0.4 V above both ends | `rc_unit_kohm` |
 | `replica_block` | the replica alone, extracted: a chain unit at VGC against the bridge's units | `unit_vs_rr_pct` |
-| `bias_block` | the bias cell alone, extracted: each output's current over IBIAS; the settle pulse after ramps of 10 us, 100 us, 300 us and 1 ms; after a 10 us ramp, a ripple, a step and dips of the supply | `copy_ratio`, `settle_pulse_us`, `pulse_dropouts`, `settle_after_v`, `rearm_v`, `poweron_level_v` |
+| `bias_block` | the bias cell alone, extracted: each output's current over IBIAS; the settle pulse after ramps of 10 us, 100 us, 300 us and 1 ms; after a 10 us ramp, a ripple, a step and dips of the supply; the pulse with a 1 mVpp and a 2 mVpp 100 kHz ripple from the start of the ramp | `copy_ratio`, `settle_pulse_us`, `pulse_dropouts`, `settle_after_v`, `rearm_v`, `poweron_level_v`, `ripple1_pulse_us`, `ripple2_pulse_us` |
 
 ## Breaking the loops
 

@@ -363,7 +363,13 @@ which is not kept in the project.
   3. The set by the detector and the hold by the level together, as in the cell.
 - **XMSG's gate leaked into RAMP.** Drawn 1 x 8 um on top of the sink stack, its gate at VDD put
   about 4 nA/um2 into the channel at ff and 85 C, which held RAMP at 37 mV at DC (0.57 mV before).
-  At 0.5 x 0.5 um it holds RAMP at 2.2 mV there.
+  At 0.5 x 0.5 um on top it held RAMP at 2.2 mV, but then three of the twenty operating points of
+  the plain testbench fell back to ngspice's transient op and returned SETTLE high (CI run of
+  6eba58a: slow_cold at GAIN 5 in both ranges, fast_hot at GAIN 0 in the low range), where all
+  twenty had converged by stepping before. The same three converged with the cell of 455bd47, with
+  XMPK or XMPF2 left out, and with XMSG at the foot of the stack, which is kept: 1 x 2 um in place
+  of T5's left dummy, where its gate current flows to VSS (RAMP at 1.0 mV at fast_hot). The route
+  that ngspice's stepping takes turns on such small changes; `plain_op` judges it at every corner.
 - Results, bias cell alone on its extracted netlist (`bias_block`, `signoff run
   signoff/amidcoc_bias.toml`): the pulse ends 22.8 (fast_hot) to 27.7 us (slow_cold) after ramps of
   10 us, 100 us, 300 us and 1 ms with no drop-out; SETTLE stays under 6 uV after the ripple and the
