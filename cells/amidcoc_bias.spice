@@ -125,10 +125,12 @@ XMC3 CM CM VSS VSS sg13_lv_nmos w=1u l=8u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.5
 XMC4 O CM VSS VSS sg13_lv_nmos w=1.2u l=8u ng=1 ad=0.348p as=0.348p pd=2.98u ps=2.98u
 * O rises only to CT, 0.25 to 0.65 V: a short nMOS, which beats XMPI's 100 nA at fast_hot with O at
 * 0.22 V and leaks 18 nA with O at 0.05 V there
-XMI SLOW O IG VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
-* disarm: once SETTLE has fallen the detector can no longer pull SLOW low, so ripple and steps of the
-* supply after power-up leave RAMP discharged; the same size as XMI
-XMIG IG SETTLE VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+XMI SLOW O VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.87p as=0.87p pd=6.58u ps=6.58u
+* disarm: once the pulse has ended TRIP holds O at VSS against the comparator's 50 nA, so ripple and
+* steps of the supply after power-up leave SLOW high and RAMP discharged. A switch in series with
+* XMI left a node that floated after the pulse, and the stage's transient stopped there at ss,
+* 1.32 V, -40 C. 2 um long: it leaks well under that 50 nA at ff and 85 C.
+XMOC O TRIP VSS VSS sg13_lv_nmos w=0.5u l=2u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 * SLOW low while VDD rises: holds RAMP at VDD against the 52 nA sink with a wide margin
 XMPU RAMP SLOW RG VDD sg13_lv_pmos w=0.5u l=1u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 * passes only while XMA holds A down, that is while X is regulated: when the detector's nA nodes

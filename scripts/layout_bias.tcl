@@ -16,7 +16,7 @@
 #            the detector bias XMQk (one finger each) between them, a dummy at each end; every
 #            row the same, so the 1/25 ratio holds level by level; in T5 the sink's enable XMSG,
 #            of the dummy's size, stands in for the left dummy, its gate on a drop of AL
-#   NL       XMAL XMIG: the disarm XMIG under XMI, XMAL under the TD drop
+#   NL       XMAL XMOC: the disarm XMOC under the O drop, XMAL under the TD drop
 #   ND2      XMC3 XMC4 (the comparator's mirror, side by side, same orientation), XMI XMN3 XMN2,
 #            XMAS XMA
 #   ND1      D E E | S | E E E D: the reference diode XMER (E) round the sensing diode XMED (S)
@@ -68,7 +68,7 @@ set bias_table {
     XMC3  nmos  1   8    1
     XMC4  nmos  1.2 8    1
     XMI   nmos  3   0.13 1
-    XMIG  nmos  3   0.13 1
+    XMOC  nmos  0.5 2    1
     XMPU  pmos  0.5 1    1
     XMPG  pmos  1   1    1
     XMSG  nmos  1   2    1
@@ -362,14 +362,15 @@ proc bias_build {} {
         bias_wire_row T$k $tr {AL bar} VSS TD
     }
 
-    # ---- NL: the disarm XMIG under XMI, and XMAL under the TD drop, which joins its gate line
+    # ---- NL: the disarm XMOC under the O drop, and XMAL under the TD drop, which joins its gate
+    # line
     lassign [bias_next 3 2 0] tie y
     lappend ties $tie
     bias_place NL $y [expr {$tie + 0.5}] {
         {XMAL XMAL TD     {VSS AL}  -24.0}
-        {XMIG XMIG SETTLE {VSS IG}  -11.245}
+        {XMOC XMOC TRIP   {O VSS}   -12.31}
     }
-    bias_wire_row NL {AL -1.4 IG -0.7} {SETTLE 0.6} VSS TD
+    bias_wire_row NL {AL -1.4 O -0.7} {TRIP 0.6} VSS TD
 
     # ---- ND2: the comparator's mirror, the inverters' nMOS, the regulation amplifier
     lassign [bias_next 4 3 1] tie y
@@ -377,14 +378,14 @@ proc bias_build {} {
     lay_row ND2 $y 1.0 [expr {$tie + 0.5}] {
         {XMC3 XMC3 1 CM   {CM VSS}}
         {XMC4 XMC4 1 CM   {O VSS}}
-        {XMI  XMI  1 O    {SLOW IG}}
+        {XMI  XMI  1 O    {SLOW VSS}}
         {XMN3 XMN3 1 TRIP {SETTLE VSS}}
         {XMN2 XMN2 1 RAMP {TRIP VSS}}
         {XMAS XMAS 1 AS   {VSS AS}}
         {XMA  XMA  1 X    {AS A}}
     }
-    bias_wire_row ND2 [dict create O -0.7 SLOW -0.7 SETTLE -0.7 AS -0.7 A -0.7 TRIP [bias_under 4 0] \
-        IG [bias_under 4 0]] {CM 0.6 O 1.4 TRIP 2.2 RAMP 0.6 X 0.6} VSS
+    bias_wire_row ND2 [dict create O -0.7 SLOW -0.7 SETTLE -0.7 AS -0.7 A -0.7 TRIP [bias_under 4 0]] \
+        {CM 0.6 O 1.4 TRIP 2.2 RAMP 0.6 X 0.6} VSS
 
     # ---- ND1: the detector's diodes, XMED between the fingers of XMER
     lassign [bias_next 0.5 2 0] tie y
@@ -603,9 +604,8 @@ proc bias_finish {saveunits} {
         }
         bias_m4 $y [list $xlo $xhi]
     }
-    # IG from NL to ND2, AL from NL to P0 and from XMSG's gate in T5 to NL; VCM from the
-    # divider's track at the bottom to P0, past the rows' right ends
-    lay_drop IG -10.99
+    # AL from NL to P0 and from XMSG's gate in T5 to NL; VCM from the divider's track at the
+    # bottom to P0, past the rows' right ends
     lay_drop AL -7.3 {} [expr {$yNL - 2}]
     lay_drop AL [lay_x XMSG] {} [expr {$yT5 - 1}] $yNL
     lay_drop VCM 36.0
