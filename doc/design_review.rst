@@ -173,7 +173,7 @@ not built yet says so, and that part stands in ``signoff/pending``.
      - serious
      - A slope detector with a standing current in every node (4 pF into a regulated common gate,
        compared with a matched diode) holds RAMP at VDD while the supply rises, down to well under
-       the 1.2 mV/us of a 1 ms ramp; the pulse ends 22.8 to 27.7 us after ramps of 10 us to 1 ms
+       the 1.2 mV/us of a 1 ms ramp; the pulse ends 22.9 to 27.7 us after ramps of 10 us to 1 ms
        (``bias_block``, extracted).
      - ``startup`` adds a 1 ms ramp at GAIN 5 in the low range (project row ``startup_slow_ramp``)
        and watches 250 us past each ramp's end, at every corner.

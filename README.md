@@ -27,9 +27,9 @@ high-pass corner Rb/(2π·C0·Rc·Rd)·A2/(1 + A2) does not move with gain. HPSE
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-24 on commit 7388427, in a fresh clone with
+Every figure below comes from the `.ci/run` of 2026-12-25 on commit 310abac, in a fresh clone with
 an empty HOME. Every configuration ended SIGNOFF PASS but the stage's, which ends SIGNOFF OPEN:
-45 of 46 rows met, the 46th (`plain_op_newton`) on `signoff/pending`, and 3 of 3 planted faults
+51 of 52 rows met, the 52nd (`plain_op_newton`) on `signoff/pending`, and 3 of 3 planted faults
 caught. The OTA, A2, C0, the chains, the replica and the bias cell each passed alone with zero DRC
 errors, an LVS match and its row on the extracted netlist. In the stage the OTA, A2 and C0 are
 simulated from their extracted layouts (capacitance only); the gain and Rd networks (not drawn),
@@ -40,11 +40,11 @@ The datasheet (`doc/datasheet.md`) has every row.
 
 | Row | Limit | Worst, corner | Bench |
 |---|---|---|---|
-| Residual output offset at 30 dB, 30 mismatch samples | at most 6 mV | 1.81 mV, fast_hot | `offset` |
+| Residual output offset at 30 dB, 30 mismatch samples | at most 6 mV | 1.71 mV, fast_hot | `offset` |
 | High-pass corner, low range, six gains | 0.6 to 1.5 kHz | 0.787 kHz, slow_hot (1.182 kHz, fast_cold) | `hpf` |
 | High-pass corner, high range, six gains | 6 to 15 kHz | 7.71 kHz, slow_hot (11.95 kHz, fast_cold) | `hpf` |
-| High-pass corner, low range, 30 mismatch samples | 0.6 to 1.5 kHz | 0.725 to 1.226 kHz | `hpf_mismatch` |
-| High-pass corner, high range, 30 mismatch samples | 6 to 15 kHz | 7.03 to 12.40 kHz | `hpf_mismatch` |
+| High-pass corner, low range, 30 mismatch samples | 0.6 to 1.5 kHz | 0.692 to 1.268 kHz | `hpf_mismatch` |
+| High-pass corner, high range, 30 mismatch samples | 6 to 15 kHz | 6.69 to 12.65 kHz | `hpf_mismatch` |
 | Gain error at 100 kHz, each gain and range | within 0.5 dB | +0.084 dB, slow_hot | `gain` |
 | -3 dB bandwidth at 30 dB, from the pins | at least 2.5 MHz | 3.67 MHz, slow_hot | `bandwidth` |
 | OTA phase margin at 0 dB, differential | at least 55 deg | 75.6 deg, fast_hot | `ota_loop` |
@@ -57,7 +57,7 @@ The datasheet (`doc/datasheet.md`) has every row.
 | Start-up after a 1 ms supply ramp, from its end (project row) | at most 50 us | 0 us at every corner | `startup` |
 | Input-referred noise at 1 MHz and 30 dB | at most 20 nV/rtHz | 14.6 nV/rtHz, fast_hot | `noise` |
 | Supply current, idle, IBIAS included | at most 1.6 mA | 0.609 mA, typical only | `supply` |
-| Main bench: settled output offset, typical / worst | at most 6 mV | 0.069 mV / 0.124 mV, slow_hot | `main` |
+| Main bench: settled output offset, typical / worst | at most 6 mV | 0.067 mV / 0.126 mV, slow_hot | `main` |
 | Main bench: gain of the 100 kHz tone less 30 dB, typical / worst | within 0.5 dB | +0.033 dB / +0.078 dB, slow_hot | `main` |
 | Model's high-pass corner against the transistors', each gain and range | at most 10% | 2.61%, slow_cold | `model` |
 | Model's own high-pass corner, low / high range (project rows) | 0.6 to 1.5 / 6 to 15 kHz | 0.800 to 1.185 / 7.81 to 11.90 kHz | `model_corners` |
@@ -69,22 +69,32 @@ The datasheet (`doc/datasheet.md`) has every row.
 | Differential step overshoot (project row) | at most 20% | 0.58%, fast_hot | `steps` |
 | Plain testbench: fallbacks / settle pulse at the op (project rows) | 0 / at most 0.3 V | 0 / 5.4 uV | `plain_op` |
 | Plain testbench: cases that needed stepping (project row) | 0 | 4 of 4 at every corner (pending) | `plain_op` |
-| Settle pulse at each bench's operating point (project rows `settle_off_*`) | at most 0.3 V | 8.3 uV | every AC bench |
+| Settle pulse at each bench's operating point (project rows `settle_off_*`) | at most 0.3 V | 6.3 uV | every AC bench |
+| Settle pulse after a 2 mVpp 100 kHz supply ripple / a 10 mV step in 1 us, 290 us after power-up (project rows) | at most 0.3 V | 5.4 uV / 5.4 uV, fast_hot | `supply_ripple`, `supply_step` |
+| Low-range corner at 30 dB after the ripple / the step (project rows) | 0.6 to 1.5 kHz | 0.776 to 1.175 / 0.779 to 1.175 kHz | `supply_ripple`, `supply_step` |
 | HD3 at 200 kHz, 0.8 Vpp out, 30 dB (stretch, gates nothing) | at least 50 dB | 48.1 dB, fast_cold (missed) | `hd3` |
 | Leakage into XP, nominal devices, no shunts (stretch, the plan's budget) | at most 0.2 nA | 0.375 nA, fast_hot (missed) | `leakage` |
 
 The cells' own rows, on their extracted netlists: the OTA's gain-bandwidth 100.1 MHz at slow_hot
 (at least 85), A2's gain 67.3 dB at slow_hot (at least 60), C0 4.50 to 5.50 pF a side (4.4 to 5.6),
 a chain unit 123.9 to 386.3 kOhm (105 to 445), the replica's unit error 0.011 to 1.91% (-1.5 to
-4.5) and the bias cell's copy ratio 0.998 to 1.032 (0.95 to 1.08). The planted faults were all
-caught: the Rd strings crossed (`main_offset_typical`, 1110 mV), the range bypass at the wrong
-chain unit (`model_corner_high`, 22.8 kHz, a figure of the model), the decoder's clamp at 6
-(`logic_failures`) and one finger of A2's pair wired to the other side (LVS of A2). No operating
-point of the run fell back to ngspice's transient op; one `ota_loop` run (slow_cold) stepped.
+4.5) and the bias cell's copy ratio 0.998 to 1.032 (0.95 to 1.08); the bias cell's settle pulse
+stays under 5.5 uV after a ripple or a step of the supply (at most 0.3 V), fires again after a dip
+to 0.3 V (at least 0.9 V) and ends 22.9 to 27.7 us after ramps of 10 us to 1 ms without dropping
+out. The planted faults were all caught: the Rd strings crossed (`main_offset_typical`,
+1110 mV), the range bypass at the wrong chain unit (`model_corner_high`, 22.8 kHz, a figure of
+the model), the decoder's clamp at 6 (`logic_failures`) and one finger of A2's pair wired to the
+other side (LVS of A2). No operating
+point of the run fell back to ngspice's transient op; outside `plain_op`, the ops of one `ota_loop`
+run (slow_cold) and of mismatch sample 14 of `offset` and `hpf_mismatch` at fast_cold and
+slow_cold stepped.
 
-The crossings of the specification's ranges (`make crossings`, run of 2026-12-23 21:09 on the
-design of this commit, `doc/crossings.md`) met every row at all six crossings except the stretch
-row `x_leakage`. The model's records (`make model-records`, `doc/model_records.md`) give the
+The crossings of the specification's ranges (`make crossings`, run of 2026-12-23 21:09,
+`doc/crossings.md`, before the settle timer's power-on level) met every row at all six crossings
+except the stretch row `x_leakage`. With the settle timer as it is now, `plain_op`, `startup`,
+`supply_ripple` and `supply_step` were run again at the five corners and the six crossings
+(`signoff sim crossings/amidcoc.toml`, 2026-12-25, schematic bias cell) and met every row but the
+pending `plain_op_newton`; the other benches were not run at the crossings again. The model's records (`make model-records`, `doc/model_records.md`) give the
 power-up and gain-step settling and the correctable offset; at slow_cold the model corrects up to
 46.9 mV at the source, and the transistors without mismatch up to 45 mV, failing at 50 mV
 (`make offset-ceiling`, schematic cells, run once outside CI before the OTA and A2 were drawn).
@@ -108,8 +118,8 @@ power-up and gain-step settling and the correctable offset; at slow_cold the mod
   between the cells carry estimated loads (`amidcoc_wires`).
 - **High range's centring.** Under mismatch the high range's corner reached 12.76 to 12.89 kHz at
   fast_cold in two earlier runs of 30 samples, within 15% of its 15 kHz ceiling; in the CI run of
-  7388427 it spans 7.03 to 12.40 kHz. Its spread is wider than centring alone can fit at 15% a side
-  (`signoff/pending`).
+  310abac it spans 6.69 to 12.65 kHz, 11.5% above its 6 kHz floor at slow_cold. Its spread is
+  wider than centring alone can fit at 15% a side (`signoff/pending`).
 - **Stretch rows missed.** HD3 at 200 kHz reads below its 50 dB at fast_cold in the low range;
   the leakage into X exceeds the plan's 0.2 nA at fast_hot. Neither gates (results above).
 - **Leakage difference at X.** The kit's gate current has no local mismatch, so the offset row does
@@ -117,9 +127,12 @@ power-up and gain-step settling and the correctable offset; at slow_cold the mod
 - **A2's layout.** Its first-stage loads and output devices are mirrored about the cell's axis, not
   common-centroid, so a gradient across the axis is not cancelled; the offset row draws only random
   mismatch.
-- **Settle pulse.** Its slope detector is off below 0.5 to 0.9 V of supply, supply ripple faster
-  than about 0.3 mV/us during a ramp holds the pulse on (no bench), and its mismatch is not
-  simulated.
+- **Settle pulse.** Ripple on the supply while it ramps up holds the pulse on for as long as it is
+  steep enough to read as a ramp: 2 mVpp at 100 kHz does at typical and fast_cold on the extracted
+  bias cell (`bias_block`), and the datasheet asks for under 1 mVpp until the pulse has ended. Once
+  it has ended, ripple and steps of the supply leave it off (`supply_ripple`, `supply_step`), and
+  a dip below the power-on level (0.4 to 0.8 V) fires it again. The mismatch of its comparator and
+  of its power-on level is not simulated.
 - **Model.** The model's OTA slews at tens of mV/us, far below the transistors, so its large steps
   build up over microseconds; it has no switch charge injection and no nonlinearity of the signal
   chain, and 1 ns edges on its control lines can stop a transient (`doc/model_records.md`).
@@ -140,10 +153,12 @@ OTA, the chains, the replica and the bias cell, `amidcoc_*.toml` of kind analog)
 LVS and extraction and one row on the block, then the stage (`amidcoc.toml`). `signoff run CONFIG`
 prints one verdict as its last line, and only a last line of `SIGNOFF PASS` is signed off. While
 rows stand in `signoff/pending` it ends in `SIGNOFF OPEN`, as the stage does now.
-The `.ci/run` of 2026-12-24 on commit 7388427, in a fresh clone with an empty HOME on 8 cores, took
-984 s (16.4 minutes), the stage's configuration 875 s of it. With the chains, the replica and
-the bias cell extracted too (`make signoff-extracted`, same commit) the stage's configuration
-took 1302 s and ended as CI's does, every row met but the pending `plain_op_newton`.
+The `.ci/run` of 2026-12-25 on commit 310abac, in a fresh clone with an empty HOME on 8 cores, took
+1512 s (25.2 minutes), the stage's rows 1081 s of it. With the chains, the replica and the bias
+cell extracted too (`make signoff-extracted`, last run on 7388427, before the settle timer's
+power-on level) the stage's configuration took 1302 s and ended as CI's does, every row met but
+the pending `plain_op_newton`; since then only `supply_ripple` and `supply_step` were run that way,
+on 46a58e9 (all their rows met).
 
 ## Pins
 
@@ -166,7 +181,7 @@ took 1302 s and ended as CI's does, every row met but the pending `plain_op_newt
 | amidcoc_c0 | `cells/amidcoc_c0.spice` | the two 5 pF C0 capacitors, eight 20.33 um units a side in a common-centroid 4 x 4 core with a dummy ring; drawn by `scripts/layout_c0.tcl`, 146.9 x 146.9 um (21,574 um2) |
 | amidcoc_rc_chain | `cells/amidcoc_rc_chain.spice` | the triode chains, 92 units a side, with the range and settle bypasses; drawn by `scripts/layout_chain.tcl`, P and N units interleaved, 144.7 x 39.9 um (5,769 um2) |
 | amidcoc_replica | `cells/amidcoc_replica.spice` | MR1 (ten chain units), the rppd bridge with RR and the amplifier that sets VGC; drawn by `scripts/layout_replica.tcl`, 87.1 x 152.6 um (13,285 um2) |
-| amidcoc_bias | `cells/amidcoc_bias.spice` | IBIAS mirror, VCM divider and the power-up settle pulse; drawn by `scripts/layout_bias.tcl`, common-centroid mirrors, 135.5 x 165.8 um (22,465 um2) |
+| amidcoc_bias | `cells/amidcoc_bias.spice` | IBIAS mirror, VCM divider and the power-up settle pulse with its power-on level; drawn by `scripts/layout_bias.tcl`, common-centroid mirrors, 135.5 x 165.8 um (22,465 um2) |
 | amidcoc_gain_network | `cells/amidcoc_gain_network.spice` | the 32 kOhm rppd strings, tap switches and the differential shunts across the OTA's inputs; not drawn yet (`signoff/pending`) |
 | amidcoc_rd_network | `cells/amidcoc_rd_network.spice` | the Rd strings and their switches; not drawn yet (`signoff/pending`) |
 | amidcoc_ctrl | `rtl/amidcoc_ctrl.sv` | gain decoder, synthesised to sg13g2 standard cells at build time |

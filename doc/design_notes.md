@@ -342,12 +342,18 @@ which is not kept in the project.
   transient stopped on 'timestep too small'. The step's second pulse left an offset at its release
   that read as a corner of 0.437 kHz at slow_hot. Cause: XCD turns every rise of VDD into a slope
   current, the comparator's threshold of 1.6 IP (near 1 nA) cannot tell a power-up ramp from ripple
-  or a load step, and nothing disarmed the detector once the pulse had ended. Fix: XMIG in series
-  with XMI lets the detector pull SLOW low only while SETTLE is high, so once the pulse has fallen
-  RAMP stays discharged whatever the supply does. The benches' tone is 1 mV: with 10 mV at the
+  or a load step, and nothing disarmed the detector once the pulse had ended. Fix: once the pulse
+  has ended, XMOC (gate on TRIP) holds the comparator's output O at VSS, so the detector can no
+  longer pull SLOW low and RAMP stays discharged whatever the supply does. A first cut put a switch on SETTLE in
+  series with XMI instead: the node between them floated once the pulse had ended, and at the
+  crossing ss, 1.32 V, -40 C the stage's transients stopped on 'timestep too small' (at the end
+  of the pulse after a 1 ms ramp in `startup`, and during the ramp in `supply_ripple` and
+  `supply_step`; `signoff sim crossings/amidcoc.toml`). With XMOC they run, and `plain_op`,
+  `startup`, `supply_ripple` and `supply_step` meet every row at the five corners and the six
+  crossings (same tool, schematic bias cell). The benches' tone is 1 mV: with 10 mV at the
   source (0.38 V peak out at 2 kHz) the chains' rectification (design review) left X's common mode
   33 mV low at slow_cold and the corner read 29% above its AC value without any disturbance.
-- **Disarming on SETTLE alone lost the pulse on slow ramps.** Below its working supply (0.43 V at
+- **Disarming at the pulse's end alone lost the pulse on slow ramps.** Below its working supply (0.43 V at
   fast_hot to 0.78 V at slow_cold on a 1 ms ramp) the detector cannot hold RAMP, and the sink,
   which works from 0.3 to 0.45 V of supply, discharged it: SETTLE dropped out and, disarmed, never
   came back. Fix: a power-on level AL. Until it rises XMSG keeps the sink off and XMPK holds RAMP
@@ -370,23 +376,31 @@ which is not kept in the project.
   XMPK or XMPF2 left out, and with XMSG at the foot of the stack, which is kept: 1 x 2 um in place
   of T5's left dummy, where its gate current flows to VSS (RAMP at 1.0 mV at fast_hot). The route
   that ngspice's stepping takes turns on such small changes; `plain_op` judges it at every corner.
-- Results, bias cell alone on its extracted netlist (`bias_block`, `signoff run
-  signoff/amidcoc_bias.toml`): the pulse ends 22.8 (fast_hot) to 27.7 us (slow_cold) after ramps of
-  10 us, 100 us, 300 us and 1 ms with no drop-out; SETTLE stays under 6 uV after the ripple and the
-  step; the highest dip level, in steps of 0.05 V, that fires it again is 0.4 V at fast_hot, 0.8 V
-  at slow_cold and 0.6 V at the other corners. In the stage, with the bias cell, the chains, the
-  replica, the OTA, A2 and C0 extracted (`signoff sim` of `supply_ripple` and `supply_step` at the
-  five corners), SETTLE stays under 6.3 uV after both disturbances and the corner reads 0.773 to
-  1.168 kHz. The stage's figures on the bias cell's schematic are in the README.
+- Results, bias cell alone on its extracted netlist (`bias_block`, CI run of 310abac): the pulse
+  ends 22.9 (fast_hot) to 27.7 us (slow_cold) after ramps of 10 us, 100 us, 300 us and 1 ms with
+  no drop-out; SETTLE stays under 5.5 uV after the ripple and the step; the highest dip level, in
+  steps of 0.05 V, that fires it again is 0.4 V at fast_hot, 0.8 V at slow_cold and 0.6 V at the
+  other corners. In the stage on the bias cell's schematic (same run) SETTLE stays under 5.5 uV
+  after both disturbances and the corner reads 0.776 to 1.175 kHz; with the bias cell, the chains
+  and the replica extracted too (`signoff sim` of `supply_ripple` and `supply_step` at the five
+  corners, on 46a58e9, before XMOC) under 6.3 uV and 0.773 to 1.168 kHz. The mismatch draws of
+  every stage row follow the order of the devices, so the bias cell's new devices drew new samples:
+  in the CI run of 310abac `hpf_mismatch` spans 0.692 to 1.268 kHz and 6.69 to 12.65 kHz (0.725
+  to 1.226 and 7.03 to 12.40 in the CI run of 7388427) and `offset` peaks at 1.71 mV (1.81). The
+  rows without mismatch read as before to four digits, but for the power-up transient's settled
+  offset (`main`): 0.067 mV at typical and 0.126 mV at slow_hot, against 0.069 and 0.124 mV.
+- Left open: a ripple on the supply while it ramps up still reads as a ramp. 2 mVpp at 100 kHz
+  from the start of a 10 us ramp holds the pulse on at typical and fast_cold; 1 mVpp lets it end
+  22.9 to 27.4 us after the ramp (`bias_block`, CI run of 310abac). The datasheet asks for less.
 
 ## Offset budget
 
 The offset row draws the kit's mismatch for transistors and resistors; the kit's gate current has
 none, so a leakage difference at X does not appear in it. `leakage` prints each side's leakage into
 X without the shunts, which is the chain's own gate current less A2's: 0.375 nA a side at fast_hot
-with the low range's chain at 27.4 MOhm (CI run of 7388427, OTA, A2 and C0 extracted, nominal
+with the low range's chain at 27.4 MOhm (CI run of 310abac, OTA, A2 and C0 extracted, nominal
 devices). A difference of 10% of 0.375 nA times 27.4 MOhm puts 1.03 mV at the output, which with
-the simulated worst case of 1.81 mV (fast_hot, same run) gives 2.8 mV against the 6 mV limit.
+the simulated worst case of 1.71 mV (fast_hot, same run) gives 2.7 mV against the 6 mV limit.
 
 ## Layout
 
