@@ -120,7 +120,7 @@ power-up and gain-step settling and the correctable offset; at slow_cold the mod
   fast_cold in two earlier runs of 30 samples, within 15% of its 15 kHz ceiling; in the CI run of
   310abac it spans 6.69 to 12.65 kHz, 11.5% above its 6 kHz floor at slow_cold. Its spread is
   wider than centring alone can fit at 15% a side (`signoff/pending`).
-- **Stretch rows missed.** HD3 at 200 kHz reads below its 50 dB at fast_cold in the low range;
+- **Stretch rows missed.** HD3 at 200 kHz reads below its 50 dB at fast_cold in the high range;
   the leakage into X exceeds the plan's 0.2 nA at fast_hot. Neither gates (results above).
 - **Leakage difference at X.** The kit's gate current has no local mismatch, so the offset row does
   not contain it; the offset budget in `doc/design_notes.md` adds 10% of the leakage times Rc.
