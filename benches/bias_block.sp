@@ -43,8 +43,8 @@ else
   echo "bias_block: the operating point failed"
 end
 
-* the pulse after each ramp; a pulse that falls through half the supply before the ramp ends has
-* dropped out
+* the pulse after each ramp; a pulse that falls through half the supply before the ramp ends, or
+* that does not outlast the ramp, has dropped out
 foreach r 10u 100u 300u 1m
   alterparam ramp = $r
   reset
@@ -66,6 +66,7 @@ foreach r 10u 100u 300u 1m
     end
   else
     echo "bias_block: no settle pulse after the $r ramp"
+    echo "pulse_dropouts = 1"
   end
 end
 

@@ -142,8 +142,8 @@ XMPG RG A VDD VDD sg13_lv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58
 * power-on level
 * AL rises once the detector regulates X (XMPG2, a copy of XMPG) and then stays high through the
 * hold path for as long as VDD/2 exceeds XMPF1's Vsg at the current of XMAL, so a supply step that
-* unsettles the detector leaves it high. A dip of the supply below that level, about 0.35 V
-* (fast_hot) to 0.85 V (slow_cold), lets XMAL pull AL down, XMPK pulls RAMP up, and the pulse fires
+* unsettles the detector leaves it high. A dip of the supply to that level, 0.4 V (fast_hot) to
+* 0.8 V (slow_cold) for 20 us, lets XMAL pull AL down, XMPK pulls RAMP up, and the pulse fires
 * again as the supply comes back.
 * Until AL rises XMPK holds RAMP at VDD and XMSG keeps the sink off, so SETTLE does not drop out
 * while the detector is still dead on a slow ramp.
