@@ -154,7 +154,9 @@ LVS and extraction and one row on the block, then the stage (`amidcoc.toml`). `s
 prints one verdict as its last line, and only a last line of `SIGNOFF PASS` is signed off. While
 rows stand in `signoff/pending` it ends in `SIGNOFF OPEN`, as the stage does now.
 The `.ci/run` of 2026-12-25 on commit 310abac, in a fresh clone with an empty HOME on 8 cores, took
-1512 s (25.2 minutes), the stage's rows 1081 s of it. With the chains, the replica and the bias
+1512 s (25.2 minutes), the stage's rows 1081 s of it. The `.ci/run` of 2026-12-25 on 07e8fae (the
+same circuits, with the documents above and `bias_block` counting a pulse that does not outlast its
+ramp as a drop-out) took 1441 s (24.0 minutes) and ended the same way. With the chains, the replica and the bias
 cell extracted too (`make signoff-extracted`, last run on 7388427, before the settle timer's
 power-on level) the stage's configuration took 1302 s and ended as CI's does, every row met but
 the pending `plain_op_newton`; since then only `supply_ripple` and `supply_step` were run that way,
