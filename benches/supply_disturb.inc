@@ -1,11 +1,12 @@
-* amidcoc supply disturbance after power-up, shared by benches/supply_ripple.sp and
-* benches/supply_step.sp, which set dist (0 ripple, 1 step). GAIN 5, low range.
-.param ramp=10u ton=60u tdist=300u atone=0.5m
+* amidcoc supply disturbance, shared by benches/supply_ripple.sp, benches/supply_step.sp and
+* benches/supply_ripple_up.sp, which set dist (0 ripple, 1 step), its start tdist, and settle_from,
+* the start of the window over which SETTLE is read. GAIN 5, low range.
+.param ramp=10u ton=60u atone=0.5m
 
-* supply: a 10 us ramp, then at 300 us a 2 mVpp 100 kHz ripple or a 10 mV step in 1 us
+* supply: a 10 us ramp, then from tdist a 2 mVpp 100 kHz ripple or a 10 mV step in 1 us
 VDD vdd0 0 dc {vdd} PWL(0 0 {ramp} {vdd})
 VRIP vdd1 vdd0 dc 0 SIN(0 {dist == 0 ? 1m : 0} 100k {tdist})
-VSTEP vdd vdd1 dc 0 PWL(0 0 {tdist} 0 {tdist + 1u} {dist == 1 ? 10m : 0})
+VSTEP vdd vdd1 dc 0 PWL(0 0 {max(tdist, 1n)} 0 {tdist + 1u} {dist == 1 ? 10m : 0})
 VMID mid 0 dc {vdd/2} PWL(0 0 {ramp} {vdd/2})
 IBIAS vdd ibias dc 10u PWL(0 0 {ramp} 10u)
 
@@ -63,7 +64,7 @@ set acplot = $curplot
 alterparam ns_on = 0
 reset
 tran 0.25u 1000u 0 0.25u
-meas tran settle_max max v(xdut.settle) from=300u to=1000u
+meas tran settle_max max v(xdut.settle) from=$settle_from to=1000u
 echo "settle_v = $&settle_max"
 let tg_out = v(outp) - v(outn)
 let tg_in = v(inp) - v(inn)

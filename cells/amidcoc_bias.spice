@@ -39,8 +39,8 @@ XCV4 VCM VSS cap_cmim w=26u l=26u
 * RAMP follows VDD up through XCS and XMPK until the slope detector below works, and XMPU holds it
 * at VDD while the detector sees VDD rise, down to well under the 1.08 mV/us of a 1 ms ramp; then the
 * sink discharges it, so the delay counts from the end of the ramp for every ramp from 10 us to 1 ms.
-* 1.66 pF: about 21 us from VDD to the trip point at 52 nA, after the detector's release of 1 to 6 us;
-* four units of 16.65 um a side, the area of the 33.3 um plate, drawn as a 2 x 2 block
+* 1.66 pF: about 21 us from VDD to the trip point at 52 nA, after the detector's release of 5 to
+* 12 us; four units of 16.65 um a side, the area of the 33.3 um plate, drawn as a 2 x 2 block
 XCS1 RAMP VDD cap_cmim w=16.65u l=16.65u
 XCS2 RAMP VDD cap_cmim w=16.65u l=16.65u
 XCS3 RAMP VDD cap_cmim w=16.65u l=16.65u
@@ -90,10 +90,11 @@ XMPI SLOW PGATE VDD VDD sg13_lv_pmos w=1u l=4u ng=1 ad=0.29p as=0.29p pd=2.58u p
 * slope detector
 * XCD's current CD dVDD/dt enters X, which XM1 and XMA hold at a fixed voltage (a regulated common
 * gate), so X moves little and recovers within 1 to 6 us of the end of the ramp. XM1 passes IP plus
-* the slope current into the diode XMED; the comparator sets SLOW low while that is above the 1.6 IP
-* a finger of the matched diode XMER. Every node carries a current at DC: XMED carries IP, D sits
-* below DR by n kT/q ln(1.6), 12 to 18 mV, plus XMC4's 5 to 7 mV of offset, and SLOW is high. A 1 ms
-* ramp adds 3.9 to 4.8 nA, 2.3 to 2.8 IP, and puts D 19 to 27 mV above DR, less that offset.
+* the slope current into the diode XMED; the comparator sets SLOW low while that current, averaged
+* by XCF, is above the 1.6 IP a finger of the matched diode XMER. Every node carries a current at
+* DC: XMED carries IP, D sits below DR by n kT/q ln(1.6), 12 to 18 mV, plus XMC4's 5 to 7 mV of
+* offset, and SLOW is high. A 1 ms ramp adds 3.9 to 4.8 nA, 2.3 to 2.8 IP, and puts D 19 to 27 mV
+* above DR, less that offset.
 * 4 pF: a 1 ms ramp's slope current well over IP, which sits well above the nodes' leakage; four
 * units of 26 um a side, drawn as a 2 x 2 block
 XCD1 X VDD cap_cmim w=26u l=26u
@@ -111,8 +112,16 @@ XMA A X AS VSS sg13_lv_nmos w=1u l=32u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 * level shift, W/L of 4: a low Vgs keeps X low, so that the detector works from VDD = 0.9 V
 XMAS AS AS VSS VSS sg13_lv_nmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 * sensing and reference diodes, equal fingers, so D - DR is n kT/q ln((IP + slope)/1.6 IP) whatever
-* the corner does to an lv nMOS at nA; 4 um2 for matching, a small gate so D follows within a us
+* the corner does to an lv nMOS at nA; 4 um2 for matching
 XMED D D VSS VSS sg13_lv_nmos w=0.5u l=8u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
+* averaging cap on D: with XMED at IP it makes a low-pass of 10 to 15 us, so the comparator sees
+* the mean of XM1's current. X's charge balance holds that mean at IP under any ripple of the supply
+* (its mean slope is zero), while a 1 ms ramp lifts it by 2.3 to 2.8 IP; a 2 mV rise of the supply,
+* however fast, puts at most 8 fC through XM1, which with XCF's own coupling moves D by at most
+* 15 mV, less than the 17 to 25 mV to the trip point. To VSS, XMED's own reference, so that the
+* supply's ramp puts no current into D (design notes). One unit of 15.5 x 25.8 um, about 0.6 pF,
+* the shape of the room beside XCS
+XCF D VSS cap_cmim w=15.5u l=25.8u
 * five fingers of XMED at 8 IP, so DR stays put while the comparator swings
 XMER DR DR VSS VSS sg13_lv_nmos w=2.5u l=8u ng=5 ad=0.725p as=0.725p pd=7.9u ps=7.9u
 * comparator: pMOS pair for inputs near VSS, W/L of 2 in weak inversion; 2 um2, a small load on D
@@ -155,6 +164,11 @@ XMPF1 F VCM VDD VDD sg13_lv_pmos w=4u l=1u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.
 XMPF2 AL RAMP F VDD sg13_lv_pmos w=1u l=1u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 * 8 um long: off with AL a few mV below VDD, and still well above the leakage of RAMP below AL's rise
 XMPK RAMP AL VDD VDD sg13_lv_pmos w=1u l=8u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
+* holds AL at VSS while the supply ramps up: XMPK's gate, about 0.1 pF, couples VDD into AL before
+* XMAL works (0.35 V at ss, 1.32 V, -40 C without it, 0.04 V with it), and the set's edge as the
+* detector wakes stays slow enough for a transient to follow. 12 um a side, about 0.2 pF; AL on
+* the bottom plate, the top plate on VSS (design notes)
+XCAL VSS AL cap_cmim w=12u l=12u
 
 * settle pulse driver
 * No positive feedback: a snap-action pull-down on RAMP stalled ngspice's transient at the trip.

@@ -284,3 +284,8 @@ a run on that commit's sources.
      - serious
      - The pulse's end disarms the slope detector; a power-on level re-arms it.
      - ``supply_ripple``, ``supply_step``, ``bias_block``.
+   * - Supply ripple present from power-up held the settle pulse on (corner 110 kHz).
+     - serious
+     - A capacitor on the detector's diode makes the comparator read the mean slope, zero for a
+       ripple; one on the power-on level keeps it low while the supply ramps.
+     - ``supply_ripple_up``, ``bias_block`` (``bias_ripple_end``).

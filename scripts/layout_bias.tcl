@@ -27,7 +27,10 @@
 #   P1/P2    the outputs, two fingers a unit, common centroid over the two rows:
 #            D A B C E 4 E C B A D / D C E A B - B A E C D (A = XMP0, B = XMP1, C = XMP2,
 #            E = XMP3, 4 = XMP4, one finger of XMP0's size, at the centre)
-#   right    XCS (2 x 2 units of 16.65 um) and XCD (2 x 2 units of 26 um) over XCV
+#   right    XCS (2 x 2 units of 16.65 um) and XCD (2 x 2 units of 26 um) over XCV, and XCF (one
+#            unit of 15.5 x 25.8 um) beside XCS; its plates reach the D drop and the ring's right
+#            side (VSS) by Metal4 and Metal3 risers outside the ring; XCAL (12 um) over NL and T1
+#            on the AL drop
 # Wiring: Metal1 in the devices, from supply strips down to the tie strip under each row and
 # from strips down to tracks under narrow devices; Metal2 horizontal tracks, Metal3 vertical
 # drops (VCM's from the divider to XMPF1 inside the ring's right side), Metal4 from the
@@ -94,6 +97,7 @@ set bias_runit {1 29.0 16}
 set bias_cv 26.0
 set bias_cs 16.65
 set bias_cd 26.0
+set bias_cf {15.5 25.8}
 
 # ---------------------------------------------------------------- this cell's own procs
 # Connect the devices of a lay_row row: strips on a supply of sups by Metal1 straight down to
@@ -507,7 +511,7 @@ proc bias_m4 {y xs {bare {}}} {
 
 # Ties, capacitors, drops and labels, over the rows that bias_build placed
 proc bias_finish {saveunits} {
-    global bias_cv bias_cs bias_cd lay_hints
+    global bias_cv bias_cs bias_cd bias_cf lay_hints
     lassign $::bias_geo yT ntop nwb nwt xrvdd xrvcm ties pties
     set XR 38.5
 
@@ -558,11 +562,35 @@ proc bias_finish {saveunits} {
     set xsS [expr {$xc - 10.0}]
     bias_capbar $bias_cs $xc $yc $xsS
     set ::bias_top [expr {$yvS + 1.0}]
+    # XCF, right-aligned with XCD: its bottom plate (VSS) by a Metal5 tab above it to Metal4 at yvF,
+    # its top plate (D) by a TopMetal1 tab below it to TopVia1 and Via4 at ybF; both Metal4 lines
+    # run under XCS to their risers (below)
+    lassign $bias_cf fw fl
+    set hfx [expr {$fw / 2. + 0.6}]
+    set hfy [expr {$fl / 2. + 0.6}]
+    set xcF [expr {$XR + 3.0 + 2 * ($bias_cd + 1.5) - $hfx}]
+    set ybF [expr {$ybS + 1.1}]
+    set ycF [expr {$ybF + 2.0 + $hfy}]
+    lay_cap XCF $fw 1 1 $xcF $ycF $fl
+    lay_paint m5 [expr {$xcF - 0.5}] [expr {$ycF + $hfy - 0.2}] [expr {$xcF + 0.5}] \
+        [expr {$ycF + $hfy + 1.6}]
+    set yvF [expr {$ycF + $hfy + 1.06}]
+    lay_via 4 $xcF $yvF
+    lay_paint m6 [expr {$xcF - 0.82}] $ybF [expr {$xcF + 0.82}] [expr {$ycF - $hfy + 1.1}]
+    lay_via5 $xcF $ybF
+    lay_via 4 $xcF $ybF
 
     # ---- drops (Metal3), and Metal4 where a net's drops of two regions meet
     lay_drop VDD [expr {-$XR + 0.5}] {} -1e9 [expr {$nwb + 1}]
     lay_drop VDD $xvdd [list $yvD $yvS] [expr {$nwb}] 1e9
-    lay_drop VSS $xsup [list $yvV]
+    # VSS up the ring's right side to yS, there by Metal4 out to the riser at xrS, up to XCF's
+    # bottom plate
+    set yS [expr {$ntop - 1.8}]
+    set xrS [expr {$XR + 2.7}]
+    lay_drop VSS $xsup [list $yvV $yS]
+    bias_m4 $yS [list $xsup $xrS]
+    lay_drop VSS $xrS [list $yS $yvF] [expr {$yvF + 1}]
+    bias_m4 $yvF [list $xrS $xcF] [list $xcF]
     lay_drop NB -7.3
     lay_drop NC -2.0
     lay_drop PGATE -14.3
@@ -606,12 +634,34 @@ proc bias_finish {saveunits} {
     }
     # AL from NL to P0 and from XMSG's gate in T5 to NL; VCM from the divider's track at the
     # bottom to P0, past the rows' right ends
-    lay_drop AL -7.3 {} [expr {$yNL - 2}]
+    # XCAL over NL and T1, on the AL drop: its bottom plate (AL) by a Metal5 tab up to a stack onto
+    # the drop at yA1, its top plate (VSS) by a TopMetal1 tab down to TopVia1 and Via4 at yA0, and
+    # Metal4 there to the VSS drop
+    set cA 12.0
+    set hA [expr {$cA / 2. + 0.6}]
+    set xA -7.3
+    set yA1 [expr {$yN2 - 1.0}]
+    set yAc [expr {$yA1 - 1.5 - $hA}]
+    lay_cap XCAL $cA 1 1 $xA $yAc
+    lay_paint m5 [expr {$xA - 0.5}] [expr {$yAc + $hA - 0.2}] [expr {$xA + 0.5}] $yA1
+    lay_stack 3 5 $xA $yA1
+    set yA0 [expr {$yAc - $hA - 1.5}]
+    lay_paint m6 [expr {$xA - 0.85}] $yA0 [expr {$xA + 0.85}] [expr {$yAc - $hA + 1.1}]
+    lay_via5 $xA $yA0
+    lay_via 4 $xA $yA0
+    bias_m4 $yA0 [list $xA $xsup] [list $xA]
+    lay_drop AL -7.3 [list $yA1] [expr {$yNL - 2}]
     lay_drop AL [lay_x XMSG] {} [expr {$yT5 - 1}] $yNL
     lay_drop VCM 36.0
     lay_drop O -13.5
     lay_drop CT 2.0
-    lay_drop D -3.99
+    # D: its drop, and by Metal4 over PW (yD) to the riser at xrD, up to XCF's Metal4 at ybF
+    set yD [expr {[dict get $::lay_rows(PW) ytop] - 1.55}]
+    set xrD [expr {$XR + 1.7}]
+    lay_drop D -3.99 [list $yD]
+    bias_m4 $yD [list -3.99 $xrD]
+    lay_drop D $xrD [list $yD $ybF] [expr {$ybF + 1}]
+    bias_m4 $ybF [list $xrD $xcF] [list $xcF]
     lay_drop DR 5.8
     foreach net {IB_OTA IB_A2 IB_REP} x {-17.0 -18.0 -19.0} { lay_drop $net $x }
     lay_tracks 0.3

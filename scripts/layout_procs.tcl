@@ -299,10 +299,11 @@ proc lay_rppd {inst w l x y rot} {
     return [list [list $x [expr {$y + $h}]] [list $x [expr {$y - $h}]]]
 }
 
-# cap_cmim block of nx x ny square units of w um, centred at x y
-proc lay_cap {inst w nx ny x y} {
+# cap_cmim block of nx x ny units of w um (l um long, square by default), centred at x y
+proc lay_cap {inst w nx ny x y {l ""}} {
     global lay_top
-    set c [lay_mkdev cap_cmim [list w $w l $w nx $nx ny $ny]]
+    if {$l eq ""} { set l $w }
+    set c [lay_mkdev cap_cmim [list w $w l $l nx $nx ny $ny]]
     load $lay_top
     box values 0 0 0 0
     getcell $c child 0 0 parent [lay_g $x]um [lay_g $y]um

@@ -22,7 +22,7 @@ digital pins are driven through 1 kOhm. Gains are taken from the input pins.
 | `hd3` | transient from the operating point, 200 kHz at 0.8 Vpp output, both ranges | `suppression_db`, `out_vpp`, `x_shift_mv`, `a2_tail_v`, `offset_mv` |
 | `startup` | 10 us supply ramp with X at 0 V, HPSEL 0 and 1, GAIN 0 and 5, and a 1 ms ramp at GAIN 5, low range; 250 us past each ramp | `settle_us` (from the start of the 10 us ramp), `settle_slow_us` (from the end of the 1 ms ramp), `settle_pulse_us` |
 | `main` | power-up transient at 30 dB, high range, 20 mV offset and a 100 kHz tone | `offset_mv`, `gain_error_db` |
-| `supply_ripple`, `supply_step` | power-up transient at 30 dB, low range, then at 300 us a 2 mVpp 100 kHz ripple or a 10 mV step in 1 us on the supply; a 1 mV peak 2 kHz tone from 60 us, read over 500 to 1000 us (`benches/tone_gain.ngs`) and placed on the AC curve at the operating point (`benches/supply_disturb.inc`) | `settle_v` (from the disturbance on), `corner_khz`, `corner_ac_khz`, `gain2k_db`, `offset_mv`, `settle_op_v` |
+| `supply_ripple`, `supply_step`, `supply_ripple_up` | power-up transient at 30 dB, low range, then at 300 us a 2 mVpp 100 kHz ripple or a 10 mV step in 1 us on the supply, or (`supply_ripple_up`) the same ripple from t = 0, through the ramp; a 1 mV peak 2 kHz tone from 60 us, read over 500 to 1000 us (`benches/tone_gain.ngs`) and placed on the AC curve at the operating point (`benches/supply_disturb.inc`) | `settle_v` (from the disturbance on, over the tone's window in `supply_ripple_up`), `corner_khz`, `corner_ac_khz`, `gain2k_db`, `offset_mv`, `settle_op_v` |
 | `steps` | transient from the operating point at 0 dB: 50 mV source common-mode step, 20 uA common-mode pulse, 50 mV differential step, 0.5 mA pulses into each rail | `cm_step_peak_mv`, `cm_step_settle_us`, `cm_pulse_peak_mv`, `cm_pulse_settle_us`, `dm_overshoot_pct`, `dm_settle_us`, `sat_low_recover_us`, `sat_high_recover_us` |
 | `ota_block` | the OTA alone, its loop opened above a microhertz by a DC servo, loaded by the gain string (32 kOhm), the pins (20 kOhm, 1 pF) and 0.3 pF | `dc_gain_db`, `gbw_mhz` (gain times frequency at 1 MHz), `unity_mhz` |
 | `ota_headroom` | the OTA as in `ota_block`, operating point; schematic only, for it reads device quantities | each first-stage device's Vds less Vdsat (`*_margin_mv`) |
@@ -100,8 +100,8 @@ bench's `code` and `range`. A bench sets `alterparam ns_temp = $temp` before its
 `startup` sets `ns_on = 0` for its transients, which with `uic` start from the nodeset. A nodeset
 only starts the solver; the solution is the circuit's, and a guess that misses (another corner, a
 fault, a drawn chain) leaves ngspice to step its sources as it does without one. `main` and
-`supply` power up from 0 V and include none; `supply_ripple` and `supply_step` include it for their
-AC operating point and set `ns_on = 0` for the transient that powers the stage up from 0 V. After a change to a cell, `make nodeset` writes the
+`supply` power up from 0 V and include none; `supply_ripple`, `supply_step` and `supply_ripple_up`
+include it for their AC operating point and set `ns_on = 0` for the transient that powers the stage up from 0 V. After a change to a cell, `make nodeset` writes the
 files again; a stale file only slows the operating points.
 
 - Newton from ngspice's default start (every node at 0 V) fails for the stage at every corner, and
@@ -133,6 +133,6 @@ files again; a stale file only slows the operating points.
   power-up state. The AC benches read it from the operating point that ngspice keeps behind each
   analysis (`.options keepopinfo`, `benches/settle_check.ngs`); `noise` after its own op, `steps`
   and `hd3` at the start of their transients, `offset` after each op (it runs a case on for 1 ms
-  where SETTLE is high, and prints `op_fallback`), and `supply_ripple` and `supply_step` after the
-  op of their AC analysis, as `settle_op_v`, since their `settle_v` is the pulse after the
-  disturbance.
+  where SETTLE is high, and prints `op_fallback`), and `supply_ripple`, `supply_step` and
+  `supply_ripple_up` after the op of their AC analysis, as `settle_op_v`, since their `settle_v` is
+  the pulse after the disturbance.

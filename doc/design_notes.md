@@ -389,9 +389,43 @@ which is not kept in the project.
   to 1.226 and 7.03 to 12.40 in the CI run of 7388427) and `offset` peaks at 1.71 mV (1.81). The
   rows without mismatch read as before to four digits, but for the power-up transient's settled
   offset (`main`): 0.067 mV at typical and 0.126 mV at slow_hot, against 0.069 and 0.124 mV.
-- Left open: a ripple on the supply while it ramps up still reads as a ramp. 2 mVpp at 100 kHz
-  from the start of a 10 us ramp holds the pulse on at typical and fast_cold; 1 mVpp lets it end
-  22.9 to 27.4 us after the ramp (`bias_block`, CI run of 310abac). The datasheet asks for less.
+- **Ripple from power-up held the pulse on.** A 2 mVpp 100 kHz ripple on the supply from the start
+  of a 10 us ramp left SETTLE at VDD to the end of the run: the stage's low-range corner read
+  110.5 kHz at fast_cold (`supply_ripple_up`, `signoff sim` with the cells of 09dbfc4, schematic bias
+  cell), and the extracted bias cell alone held it at typical and fast_cold (`bias_block`, CI run
+  of 310abac). Cause: the comparator read XM1's current as it came. The rising half of the ripple
+  peaks at 0.63 mV/us, above the detector's threshold of about 0.3 mV/us, so SLOW went low once a
+  period and XMPU pulled RAMP back to VDD every 10 us, long before the sink's 21 us could bring it
+  to the trip point; TRIP never rose, so XMOC never disarmed the detector. Fix: XCF, about 0.6 pF
+  on D, makes XMED a low-pass of 10 to 15 us, so the comparator reads the mean of XM1's current.
+  X's charge balance holds that mean at IP under any zero-mean disturbance of the supply, whatever
+  its slope, while a ramp lifts it for as long as it lasts. The pulse now lasts about 5 us longer
+  (the detector's release). Attempts, bias cell alone on its schematic (`signoff sim`, 2026-12-25):
+  1. 1.7 pF to VSS: every ripple case ended, but the pulse ran 28.8 to 56.1 us after the ramp.
+  2. 0.59 pF and 0.89 pF to VSS: both ended every case of 2 mVpp (30 kHz to 1 MHz, sine and
+     square); at 6 mVpp and 100 kHz both held the pulse at slow_cold, where the ripple's swing on A
+     (0.49 to 0.64 V) turns XMPG2 off for part of each period and XMAL pulls AL down, so XMPK
+     pulls RAMP up. The larger cap buys nothing there, so the smaller one is kept.
+  3. 0.6 pF to VDD, the plate that the capacitor column carries, drawn and extracted: the bias
+     cell met every row, but in the stage at the crossing ss, 1.32 V, -40 C the transient of
+     `supply_ripple_up` stopped on 'timestep too small' at 6.4 us, as the detector woke on the
+     ramp with XCF putting 80 nA into D (`signoff sim crossings/amidcoc.toml`). To VSS, as kept.
+- **The power-on level moved with the supply's ramp.** With XCF to VSS, `supply_ripple` and
+  `supply_step` stopped at the same crossing and time, 6.42 us into the ramp, where AL rises as the
+  detector wakes. The cell of 09dbfc4 stops there too once 0.1 pF is put on the IBIAS pin, so XCF
+  only moved ngspice's steps onto the fault. Cause: AL is a level held by tens of nA, and before
+  XMAL works XMPK's gate capacitance couples VDD into it: 0.35 V at 3.5 us on the old cell, a
+  sink half enabled, then a fast swing as the detector wakes. Fix: XCAL, 0.2 pF from AL to VSS,
+  holds it at 0.04 V. The ramp's first 8 us then ran with 0 V, 0.1 pF or 1 pF on IBIAS, at a
+  maximum step of 0.25, 0.2 or 0.1 us and with the ripple from t = 0, and every ramp bench met its
+  rows at the five corners and the six crossings. With AL on XCAL's top plate, the first terminal
+  of cap_cmim, which carries its series resistor, the plain testbench's operating point fell back
+  at fast_cold, GAIN 5, low range: the extra node changes the route of ngspice's stepping. With
+  the plates swapped, as kept, all four cases converged at the five corners and the six crossings;
+  an nMOS gate capacitor did too, and XMPG2 at 1/4 in place of XCAL fell back at ss, 1.32 V, -40 C.
+- Found and left: with reltol = 1e-3, ngspice's default, in place of the configuration's 1e-4, the
+  stage's power-up transient stops at ss, 1.32 V, -40 C 3.6 to 4.2 us into a 10 us ramp, as the
+  decoder's outputs rise, with the cell of 09dbfc4 as with this one (gear and trap alike).
 
 ## Offset budget
 
