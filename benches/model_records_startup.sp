@@ -31,7 +31,8 @@ VS4 s4 0 dc {vdd*(code==4)} PWL(0 0 {ramp} {vdd*(code==4)})
 VHI hi 0 dc {vdd*range} PWL(0 0 {ramp} {vdd*range})
 
 * the power-up settle pulse: the model has no timer, so this deck drives SETTLE with the supply
-* and ends it 25 us after the ramp, inside the bias cell's 22.9 to 27.7 us; its fall takes 100 ns,
+* and ends it 25 us after the ramp, just before the bias cell's 25.5 to 33.5 us (22.9 to 27.7 us
+* when the records were made); its fall takes 100 ns,
 * as with a 1 ns fall the transient stops ('timestep too small') just after the edge in some cases
 VSETTLE settle 0 dc 0 PWL(0 0 {ramp} {vdd} {settle_end} {vdd} {settle_end+100n} 0)
 

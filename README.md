@@ -27,10 +27,11 @@ high-pass corner Rb/(2π·C0·Rc·Rd)·A2/(1 + A2) does not move with gain. HPSE
 
 ## Results
 
-Every figure below comes from the `.ci/run` of 2026-12-25 on commit 310abac, in a fresh clone with
-an empty HOME. Every configuration ended SIGNOFF PASS but the stage's, which ends SIGNOFF OPEN:
-51 of 52 rows met, the 52nd (`plain_op_newton`) on `signoff/pending`, and 3 of 3 planted faults
-caught. The OTA, A2, C0, the chains, the replica and the bias cell each passed alone with zero DRC
+Every figure below comes from the `.ci/run` of 2026-12-25 on commit 3ee96b9, in a fresh clone with
+an empty HOME. Every configuration ended SIGNOFF PASS but the stage's: 52 of 55 rows met and 3 of 3
+planted faults caught. The three rows missed are `plain_op_newton`, `hp_corner_low_mismatch` and
+`hp_corner_high_mismatch`, all three on `signoff/pending`; the run ended SIGNOFF FAIL because the
+two corner rows were put on that list only after it (known weaknesses). The OTA, A2, C0, the chains, the replica and the bias cell each passed alone with zero DRC
 errors, an LVS match and its row on the extracted netlist. In the stage the OTA, A2 and C0 are
 simulated from their extracted layouts (capacitance only); the gain and Rd networks (not drawn),
 the chains, the replica, the bias cell and the decoder from their schematic netlists. Every node
@@ -43,8 +44,8 @@ The datasheet (`doc/datasheet.md`) has every row.
 | Residual output offset at 30 dB, 30 mismatch samples | at most 6 mV | 1.71 mV, fast_hot | `offset` |
 | High-pass corner, low range, six gains | 0.6 to 1.5 kHz | 0.787 kHz, slow_hot (1.182 kHz, fast_cold) | `hpf` |
 | High-pass corner, high range, six gains | 6 to 15 kHz | 7.71 kHz, slow_hot (11.95 kHz, fast_cold) | `hpf` |
-| High-pass corner, low range, 30 mismatch samples | 0.6 to 1.5 kHz | 0.692 to 1.268 kHz | `hpf_mismatch` |
-| High-pass corner, high range, 30 mismatch samples | 6 to 15 kHz | 6.69 to 12.65 kHz | `hpf_mismatch` |
+| High-pass corner, low range, 30 mismatch samples | 0.6 to 1.5 kHz | 0.373 kHz, slow_cold sample 14 (missed, pending); the other 149 values 0.733 to 1.259 kHz | `hpf_mismatch` |
+| High-pass corner, high range, 30 mismatch samples | 6 to 15 kHz | 3.52 kHz, slow_cold sample 14 (missed, pending); the other 149 values 7.15 to 12.61 kHz | `hpf_mismatch` |
 | Gain error at 100 kHz, each gain and range | within 0.5 dB | +0.084 dB, slow_hot | `gain` |
 | -3 dB bandwidth at 30 dB, from the pins | at least 2.5 MHz | 3.67 MHz, slow_hot | `bandwidth` |
 | OTA phase margin at 0 dB, differential | at least 55 deg | 75.6 deg, fast_hot | `ota_loop` |
@@ -71,7 +72,8 @@ The datasheet (`doc/datasheet.md`) has every row.
 | Plain testbench: cases that needed stepping (project row) | 0 | 4 of 4 at every corner (pending) | `plain_op` |
 | Settle pulse at each bench's operating point (project rows `settle_off_*`) | at most 0.3 V | 6.3 uV | every AC bench |
 | Settle pulse after a 2 mVpp 100 kHz supply ripple / a 10 mV step in 1 us, 290 us after power-up (project rows) | at most 0.3 V | 5.4 uV / 5.4 uV, fast_hot | `supply_ripple`, `supply_step` |
-| Low-range corner at 30 dB after the ripple / the step (project rows) | 0.6 to 1.5 kHz | 0.776 to 1.175 / 0.779 to 1.175 kHz | `supply_ripple`, `supply_step` |
+| Low-range corner at 30 dB after the ripple / the step (project rows) | 0.6 to 1.5 kHz | 0.775 to 1.175 / 0.778 to 1.175 kHz | `supply_ripple`, `supply_step` |
+| Settle pulse over 500 to 1000 us / low-range corner, with a 2 mVpp 100 kHz ripple from the start of the ramp (project rows) | at most 0.3 V / 0.6 to 1.5 kHz | 5.4 uV, fast_hot / 0.775 to 1.175 kHz | `supply_ripple_up` |
 | HD3 at 200 kHz, 0.8 Vpp out, 30 dB (stretch, gates nothing) | at least 50 dB | 48.1 dB, fast_cold (missed) | `hd3` |
 | Leakage into XP, nominal devices, no shunts (stretch, the plan's budget) | at most 0.2 nA | 0.375 nA, fast_hot (missed) | `leakage` |
 
@@ -80,21 +82,23 @@ The cells' own rows, on their extracted netlists: the OTA's gain-bandwidth 100.1
 a chain unit 123.9 to 386.3 kOhm (105 to 445), the replica's unit error 0.011 to 1.91% (-1.5 to
 4.5) and the bias cell's copy ratio 0.998 to 1.032 (0.95 to 1.08); the bias cell's settle pulse
 stays under 5.5 uV after a ripple or a step of the supply (at most 0.3 V), fires again after a dip
-to 0.3 V (at least 0.9 V) and ends 22.9 to 27.7 us after ramps of 10 us to 1 ms without dropping
-out. The planted faults were all caught: the Rd strings crossed (`main_offset_typical`,
+to 0.3 V (at least 0.9 V), ends 25.5 to 33.5 us after ramps of 10 us to 1 ms without dropping
+out, and 28.2 to 32.8 us after a 10 us ramp with a 2 mVpp 100 kHz ripple on it from the start (at
+most 50 us). The planted faults were all caught: the Rd strings crossed (`main_offset_typical`,
 1110 mV), the range bypass at the wrong chain unit (`model_corner_high`, 22.8 kHz, a figure of
 the model), the decoder's clamp at 6 (`logic_failures`) and one finger of A2's pair wired to the
 other side (LVS of A2). No operating
 point of the run fell back to ngspice's transient op; outside `plain_op`, the ops of one `ota_loop`
-run (slow_cold) and of mismatch sample 14 of `offset` and `hpf_mismatch` at fast_cold and
+run (slow_cold) and of mismatch sample 11 of `offset` and `hpf_mismatch` at fast_cold and
 slow_cold stepped.
 
 The crossings of the specification's ranges (`make crossings`, run of 2026-12-23 21:09,
 `doc/crossings.md`, before the settle timer's power-on level) met every row at all six crossings
 except the stretch row `x_leakage`. With the settle timer as it is now, `plain_op`, `startup`,
-`supply_ripple` and `supply_step` were run again at the five corners and the six crossings
-(`signoff sim crossings/amidcoc.toml`, 2026-12-25, schematic bias cell) and met every row but the
-pending `plain_op_newton`; the other benches were not run at the crossings again. The model's records (`make model-records`, `doc/model_records.md`) give the
+`supply_ripple`, `supply_step` and `supply_ripple_up` were run again at the five corners and the
+six crossings (`signoff sim crossings/amidcoc.toml` on the design of 3ee96b9, schematic bias cell)
+and met every row but the pending `plain_op_newton`; the other benches were not run at the
+crossings again. The model's records (`make model-records`, `doc/model_records.md`) give the
 power-up and gain-step settling and the correctable offset; at slow_cold the model corrects up to
 46.9 mV at the source, and the transistors without mismatch up to 45 mV, failing at 50 mV
 (`make offset-ceiling`, schematic cells, run once outside CI before the OTA and A2 were drawn).
@@ -118,8 +122,14 @@ power-up and gain-step settling and the correctable offset; at slow_cold the mod
   between the cells carry estimated loads (`amidcoc_wires`).
 - **High range's centring.** Under mismatch the high range's corner reached 12.76 to 12.89 kHz at
   fast_cold in two earlier runs of 30 samples, within 15% of its 15 kHz ceiling; in the CI run of
-  310abac it spans 6.69 to 12.65 kHz, 11.5% above its 6 kHz floor at slow_cold. Its spread is
-  wider than centring alone can fit at 15% a side (`signoff/pending`).
+  3ee96b9 the samples but one span 7.15 to 12.61 kHz. Its spread leaves centring alone little room
+  at 15% a side (`signoff/pending`).
+- **Corner of one mismatch sample.** In the CI run of 3ee96b9 mismatch sample 14 at slow_cold
+  reads 0.373 kHz in the low range and 3.52 kHz in the high range, against floors of 0.6 and
+  6 kHz: its OTA holds the outputs' common mode 34 mV above VCM at 30 dB, which takes overdrive
+  from the chains. The sample is new: the bias cell's two capacitors take draws of the kit's
+  cap_cmim mismatch ahead of every later device, and with both shorted the sample reads the same.
+  The stage's sensitivity to that draw is not analysed yet (`signoff/pending`).
 - **Stretch rows missed.** HD3 at 200 kHz reads below its 50 dB at fast_cold in the high range;
   the leakage into X exceeds the plan's 0.2 nA at fast_hot. Neither gates (results above).
 - **Leakage difference at X.** The kit's gate current has no local mismatch, so the offset row does
@@ -127,12 +137,16 @@ power-up and gain-step settling and the correctable offset; at slow_cold the mod
 - **A2's layout.** Its first-stage loads and output devices are mirrored about the cell's axis, not
   common-centroid, so a gradient across the axis is not cancelled; the offset row draws only random
   mismatch.
-- **Settle pulse.** Ripple on the supply while it ramps up holds the pulse on for as long as it is
-  steep enough to read as a ramp: 2 mVpp at 100 kHz does at typical and fast_cold on the extracted
-  bias cell (`bias_block`), and the datasheet asks for under 1 mVpp until the pulse has ended. Once
-  it has ended, ripple and steps of the supply leave it off (`supply_ripple`, `supply_step`), and
-  a dip below the power-on level (0.4 to 0.8 V) fires it again. The mismatch of its comparator and
-  of its power-on level is not simulated.
+- **Settle pulse.** Its detector compares the supply's mean slope, so a ripple from power-up does
+  not hold the pulse on (`supply_ripple_up`, `bias_block`); once it has ended, ripple and steps
+  leave it off (`supply_ripple`, `supply_step`), and a dip below the power-on level (0.4 to 0.8 V)
+  fires it again. A larger ripple can still hold it, 8 mVpp at 100 kHz at the slow corners
+  (datasheet, Supply ramp). The mismatch of its comparator and of its power-on level is not
+  simulated.
+- **Power-up transient with ngspice's default tolerance.** With reltol = 1e-3 in place of the
+  configuration's 1e-4, the stage's transient stops on 'timestep too small' at ss, 1.32 V, -40 C,
+  3.6 to 4.2 us into a 10 us ramp, as the decoder's outputs rise; the cell of 09dbfc4 does the
+  same (design notes). The datasheet asks for `reltol=1e-4`, which every bench of the project uses.
 - **Model.** The model's OTA slews at tens of mV/us, far below the transistors, so its large steps
   build up over microseconds; it has no switch charge injection and no nonlinearity of the signal
   chain, and 1 ns edges on its control lines can stop a transient (`doc/model_records.md`).
@@ -153,14 +167,14 @@ OTA, the chains, the replica and the bias cell, `amidcoc_*.toml` of kind analog)
 LVS and extraction and one row on the block, then the stage (`amidcoc.toml`). `signoff run CONFIG`
 prints one verdict as its last line, and only a last line of `SIGNOFF PASS` is signed off. While
 rows stand in `signoff/pending` it ends in `SIGNOFF OPEN`, as the stage does now.
-The `.ci/run` of 2026-12-25 on commit 310abac, in a fresh clone with an empty HOME on 8 cores, took
-1512 s (25.2 minutes), the stage's rows 1081 s of it. The `.ci/run` of 2026-12-25 on 07e8fae (the
-same circuits, with the documents above and `bias_block` counting a pulse that does not outlast its
-ramp as a drop-out) took 1441 s (24.0 minutes) and ended the same way. With the chains, the replica and the bias
+The `.ci/run` of 2026-12-25 on commit 3ee96b9, in a fresh clone with an empty HOME on 8 cores, took
+1167 s (19.5 minutes), the stage's rows 874 s of it, and ended SIGNOFF FAIL on the two mismatch
+corner rows, which were then put on `signoff/pending` with the documents above. With the chains, the replica and the bias
 cell extracted too (`make signoff-extracted`, last run on 7388427, before the settle timer's
 power-on level) the stage's configuration took 1302 s and ended as CI's does, every row met but
 the pending `plain_op_newton`; since then only `supply_ripple` and `supply_step` were run that way,
-on 46a58e9 (all their rows met).
+on 46a58e9, and `supply_ripple_up` on the design of 3ee96b9 (all their rows met; its corner 0.772
+to 1.168 kHz, SETTLE under 5.4 uV).
 
 ## Pins
 

@@ -423,6 +423,17 @@ which is not kept in the project.
   at fast_cold, GAIN 5, low range: the extra node changes the route of ngspice's stepping. With
   the plates swapped, as kept, all four cases converged at the five corners and the six crossings;
   an nMOS gate capacitor did too, and XMPG2 at 1/4 in place of XCAL fell back at ss, 1.32 V, -40 C.
+- Results, bias cell extracted (`signoff sim` on the design of 3ee96b9): every 2 mVpp ripple from
+  t = 0 (sine at 30 kHz to 1 MHz, square at 100 kHz) lets the pulse end 28.0 to 33.8 us after a
+  10 us ramp, and so does 4 mVpp square and 6 mVpp sine at 50 to 300 kHz (up to 41.2 us at 50 kHz);
+  8 mVpp sine at 100 kHz holds it at slow_hot and slow_cold, and at 50 kHz at slow_cold, where A's
+  swing still lets AL fall. The pulse after clean ramps of 10 us to 1 ms ends 25.5 to 33.5 us after
+  them, 2.6 to 5.8 us later than before, the detector's release through XCF.
+- Found and left: the two capacitors take draws of the kit's cap_cmim mismatch ahead of every
+  later device, so the stage's 30 mismatch samples are new ones. In the CI run of 3ee96b9 sample
+  14 at slow_cold reads 0.373 and 3.52 kHz (floors 0.6 and 6 kHz): its OTA holds the outputs'
+  common mode 34 mV above VCM at 30 dB, and a power-up transient settles there too. With XCF and
+  XCAL shorted the sample reads the same, without them it is in range (`signoff/pending`).
 - Found and left: with reltol = 1e-3, ngspice's default, in place of the configuration's 1e-4, the
   stage's power-up transient stops at ss, 1.32 V, -40 C 3.6 to 4.2 us into a 10 us ramp, as the
   decoder's outputs rise, with the cell of 09dbfc4 as with this one (gear and trap alike).
