@@ -169,7 +169,10 @@ prints one verdict as its last line, and only a last line of `SIGNOFF PASS` is s
 rows stand in `signoff/pending` it ends in `SIGNOFF OPEN`, as the stage does now.
 The `.ci/run` of 2026-12-25 on commit 3ee96b9, in a fresh clone with an empty HOME on 8 cores, took
 1167 s (19.5 minutes), the stage's rows 874 s of it, and ended SIGNOFF FAIL on the two mismatch
-corner rows, which were then put on `signoff/pending` with the documents above. With the chains, the replica and the bias
+corner rows, which were then put on `signoff/pending` with the documents above. The `.ci/run` on
+6b31536 (the same circuits, with those documents and the pending list) took 1139 s (19.0 minutes)
+and ended with exit 0: every cell SIGNOFF PASS, the stage SIGNOFF OPEN with 52 of 55 rows met,
+the three missed all on `signoff/pending`. With the chains, the replica and the bias
 cell extracted too (`make signoff-extracted`, last run on 7388427, before the settle timer's
 power-on level) the stage's configuration took 1302 s and ended as CI's does, every row met but
 the pending `plain_op_newton`; since then only `supply_ripple` and `supply_step` were run that way,
