@@ -124,9 +124,9 @@ power-up and gain-step settling and the correctable offset; at slow_cold the mod
   fast_cold in two earlier runs of 30 samples, within 15% of its 15 kHz ceiling; in the CI run of
   3ee96b9 the samples but one span 7.15 to 12.61 kHz. Its spread leaves centring alone little room
   at 15% a side (`signoff/pending`).
-- **Corner of one mismatch sample.** In the CI run of 3ee96b9 mismatch sample 14 at slow_cold
-  reads 0.373 kHz in the low range and 3.52 kHz in the high range, against floors of 0.6 and
-  6 kHz: its OTA holds the outputs' common mode 34 mV above VCM at 30 dB, which takes overdrive
+- **Corner of one mismatch sample.** In the CI run of 3ee96b9 (schematic cells, the OTA, A2 and
+  C0 extracted) mismatch sample 14 at slow_cold reads 0.373 kHz in the low range and 3.52 kHz in
+  the high range, against floors of 0.6 and 6 kHz: its OTA holds the outputs' common mode 34 mV above VCM at 30 dB, which takes overdrive
   from the chains. The sample is new: the bias cell's two capacitors take draws of the kit's
   cap_cmim mismatch ahead of every later device, and with both shorted the sample reads the same.
   The stage's sensitivity to that draw is not analysed yet (`signoff/pending`).
@@ -144,9 +144,9 @@ power-up and gain-step settling and the correctable offset; at slow_cold the mod
   (datasheet, Supply ramp). The mismatch of its comparator and of its power-on level is not
   simulated.
 - **Power-up transient with ngspice's default tolerance.** With reltol = 1e-3 in place of the
-  configuration's 1e-4, the stage's transient stops on 'timestep too small' at ss, 1.32 V, -40 C,
-  3.6 to 4.2 us into a 10 us ramp, as the decoder's outputs rise; the cell of 09dbfc4 does the
-  same (design notes). The datasheet asks for `reltol=1e-4`, which every bench of the project uses.
+  configuration's 1e-4, the stage's transient (schematic cells, the OTA, A2 and C0 extracted)
+  stops on 'timestep too small' at ss, 1.32 V, -40 C, 3.6 to 4.2 us into a 10 us ramp, as the
+  decoder's outputs rise; the cell of 09dbfc4 does the same (design notes). The datasheet asks for `reltol=1e-4`, which every bench of the project uses.
 - **Model.** The model's OTA slews at tens of mV/us, far below the transistors, so its large steps
   build up over microseconds; it has no switch charge injection and no nonlinearity of the signal
   chain, and 1 ns edges on its control lines can stop a transient (`doc/model_records.md`).

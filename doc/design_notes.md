@@ -436,7 +436,11 @@ which is not kept in the project.
   XCAL shorted the sample reads the same, without them it is in range (`signoff/pending`).
 - Found and left: with reltol = 1e-3, ngspice's default, in place of the configuration's 1e-4, the
   stage's power-up transient stops at ss, 1.32 V, -40 C 3.6 to 4.2 us into a 10 us ramp, as the
-  decoder's outputs rise, with the cell of 09dbfc4 as with this one (gear and trap alike).
+  decoder's outputs rise, with the cell of 09dbfc4 as with this one (gear and trap alike): the first
+  8 us of the crossing's `supply_ripple` deck run by hand in ngspice, schematic cells with the OTA,
+  A2 and C0 extracted.
+- Drawing slip: XCAL's TopMetal1 tab, 1.64 um wide into TopVia1's 1.7 um pad, left a notch that
+  the kit's DRC flagged (TM1.b); the tab is drawn at the pad's width.
 
 ## Offset budget
 
