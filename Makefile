@@ -7,7 +7,7 @@ CORNER ?= typical
 # jobs for the long make targets outside CI
 CORES ?= 6
 
-.PHONY: all ctrl model flow layout pictures plots datasheet devices main offset-ceiling offset-schematic signoff-extracted ota-headroom crossings nodeset model-records test signoff clean
+.PHONY: all ctrl model flow layout pictures plots datasheet devices main offset-ceiling offset-schematic signoff-extracted ota-headroom ota-slow-range crossings nodeset model-records test signoff clean
 
 all: ctrl layout model
 
@@ -83,6 +83,16 @@ offset-schematic: ctrl
 # the OTA's first-stage headroom at every corner, on the schematic (outside CI)
 ota-headroom:
 	for c in typical slow_hot slow_cold fast_hot fast_cold; do signoff sim signoff/amidcoc_ota.toml ota_headroom --corner $$c --schematic || exit 1; done
+
+# the OTA's slow common-mode path: its range against the spread of the current it answers, each
+# of 200 mismatch samples at the five corners and the six crossings, on the schematic (outside CI)
+OTA_RANGE_SAMPLES ?= 200
+CROSSINGS := ss_bcs_cold,ss_bcs_hot,ff_wcs_hot,ff_wcs_cold,ff_low_hot,ss_high_cold
+ota-slow-range:
+	signoff sim signoff/amidcoc_ota.toml ota_slow_range --corner $(PLOT_CORNERS) --schematic \
+		--samples $(OTA_RANGE_SAMPLES) -j $(CORES) --out build/ota_slow_range/corners
+	signoff sim crossings/amidcoc_ota.toml ota_slow_range --corner $(CROSSINGS) --schematic \
+		--samples $(OTA_RANGE_SAMPLES) -j $(CORES) --out build/ota_slow_range/crossings
 
 # every block's shortest bench at the crossing corners, into doc/crossings.md (outside CI)
 # the stage benches' nodesets from the working state at the five corners (outside CI; the files are

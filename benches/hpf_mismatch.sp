@@ -37,11 +37,11 @@ RLP outp mid 20k
 RLN outn mid 20k
 
 * XMSLS's current, the slow common-mode path's, is read as the drop across its source resistor
-* XRSLS (VDD to SLOWS) over that resistor's value at the corner, which an rppd of its size
+* XRSLS (SLOWL to SLOWS) over that resistor's value at the corner, which an rppd of its size
 * measures here with 1 V across it; last in the deck, so that its mismatch draw follows every
 * draw of the stage's devices and leaves them as they were
 VRPROBE rprobe 0 1
-XRPROBE rprobe 0 0 rppd w=0.5u l=58.6u b=0
+XRPROBE rprobe 0 0 rppd w=0.5u l=15.6u b=0
 
 .control
 * where the op's stepping fails, ngspice's last resort is a transient from a supply already up;
@@ -61,7 +61,7 @@ foreach hp 0 1
   * current, whose margin to zero and to its ceiling is the slow path's range
   setplot previous
   let cm_mv = 1000*((v(outp) + v(outn))/2 - v(xdut.vcm))
-  let slow_ua = 1e6*(v(vdd) - v(xdut.xota.slows))*abs(i(vrprobe))
+  let slow_ua = 1e6*(v(xdut.xota.slowl) - v(xdut.xota.slows))*abs(i(vrprobe))
   if $hp = 0
     echo "cm_low_mv = $&cm_mv"
     echo "slow_low_ua = $&slow_ua"

@@ -8,7 +8,7 @@
 # XRSP/XCSP, on the left, the N side mirrored on the right; bias, reference and CMFB devices on the
 # axis). Rows from the top:
 #   top      XCSL (2 x 2 units); XCMP | XCMN Miller capacitors (2 x 2 units), XRZP | XRZN below them
-#   P3       XMGLP XMSLS XMSLD XMSLM XMGLR XMGD XMPD XMGLN     small pMOS
+#   P3       XMGLP XMSLS XMSLD XMSLM XMGLR XMGD XMPD XMGLN XMSLC  small pMOS
 #   P2       XMOP XMPR XMLP XMPG | XMLN XMPM XMON              sources at VDD
 #   P1       XMPCP XMPGC | XMPCN                               gates at VPC
 #   N3       XMGP XMCP XMRC XMGR | XMCN XMGN                   cascodes and their boosters
@@ -73,13 +73,14 @@ set ota_table {
     XMCR  nmos  16    2   2
     XMPR  pmos   5    0.5 1
     XMPM  pmos   5    0.5 1
-    XMSLT nmos   1    8   1
+    XMSLT nmos   0.5 12   1
     XMSLA nmos  20    4   2
     XMSLB nmos  20    4   2
-    XMSLD pmos   1    8   1
-    XMSLM pmos   1    8   1
-    XMSLS pmos   3    1   1
-    XMSLK nmos   1    1   1
+    XMSLD pmos   0.5  8   1
+    XMSLM pmos   0.5  8   1
+    XMSLS pmos  21    1   7
+    XMSLK nmos   2.2  1   1
+    XMSLC pmos  10    2   4
     XDUM  nmos   7    1   1
 }
 # XDUM: the pair rows' end dummies, every terminal on VSS (LVS drops them; not in the schematic)
@@ -100,7 +101,7 @@ set ota_passives {
     XRSN  rppd 0.5    43.5   9
     XRSB  rppd 0.5    39.14  5
     XRSC  rppd 0.5    29.3   2
-    XRSLS rppd 0.5    29.3   2
+    XRSLS rppd 0.5     7.8   2
     XRDG  rppd 0.5    39.125 8
     XRSL  rppd 0.5    39.14 50
 }
@@ -220,7 +221,7 @@ proc ota_rows {} {
         {VSC 0.6 SENSEG 1.4 VCM 2.2 SLOWG 3.0 IBN 3.8} "" VSS
     # bleeds: three rows of long fingers, P half left, N half right
     foreach r {N0a N0b N0c} k {0 1 2} {
-        lassign [ota_next 1 0] tie y
+        lassign [ota_next [expr {$k < 2 ? 1 : 2.2}] 0] tie y
         lappend ota_ties $tie
         if {$k < 2} {
             lay_row $r $y 1.0 [expr {$tie + 0.5}] [list \
@@ -235,7 +236,7 @@ proc ota_rows {} {
                 {XMBLN_2 XMBLN 2 IBN {VSS CASN VSS}}
             }
         }
-        ota_wire_row $r {CASP -0.7 CASN -0.7 SLOWT -0.7 REFC -0.7 GATE -0.7} {} IBN VSS
+        ota_wire_row $r {CASP -0.7 CASN -0.7 SLOWT -0.47 REFC -0.7 GATE -0.7} {} IBN VSS
     }
     # IBN row
     lassign [ota_next 5 0] tie yN1
@@ -310,15 +311,17 @@ proc ota_rows {} {
     lappend ota_pties $tie
     lay_row P3 $yP3 1.0 [expr {$tie + 0.5}] {
         {XMGLP XMGLP 1 BOOSTB {BOOSTP VDD}}
-        {XMSLS XMSLS 1 SLOWO  {GATE SLOWS}}
+        {XMSLS XMSLS 7 SLOWO  {SLOWS GATE SLOWS GATE SLOWS GATE SLOWS GATE}}
         {XMSLD XMSLD 1 SLOWD  {SLOWD VDD}}
         {XMSLM XMSLM 1 SLOWD  {VDD SLOWO}}
         {XMGLR XMGLR 1 BOOSTB {VDD BOOSTR}}
         {XMGD  XMGD  1 BOOSTB {BOOSTB VDD}}
         {XMPD  XMPD  1 VPC    {VPC VDD}}
         {XMGLN XMGLN 1 BOOSTB {VDD BOOSTN}}
-    } -4.35
-    ota_wire_row P3 {GATE -0.47 SLOWO -0.47 BOOSTP -0.47 BOOSTR -0.47 BOOSTN -0.47 SLOWS -2.0} \
+        {XMSLC XMSLC 4 BOOSTB {VDD SLOWL VDD SLOWL VDD}}
+    } -3.08
+    ota_wire_row P3 {GATE -0.47 SLOWO -0.47 BOOSTP -0.47 BOOSTR -0.47 BOOSTN -0.47 SLOWL -1.4 \
+        SLOWS -2.33} \
         {SLOWO 0.6 SLOWD 1.4 BOOSTB 2.2 VPC 3.0} "" VDD
     set ota_cur [expr {$ota_cur + 0.5}]
     set ota_ptop [expr {$ota_cur + 0.6}]
@@ -352,13 +355,13 @@ proc ota_build {} {
     # pitch 2 um; resistors in series by Metal1 at alternate ends
     set xi 2.425
     # XRSB (VDD at the outer top end, VSC at the inner bottom end) left; XRSC (VSS at the top,
-    # SCR) and XRSLS (VDD at the top, SLOWS) right
+    # SCR) and XRSLS (SLOWL at the top, SLOWS) right
     lassign $pas(XRSB) k w l n
     lassign [ota_rcol XRSB $w $l $n -1 $xi -2.0] rb_vdd rb_vsc
     lassign $pas(XRSC) k w l n
     lassign [ota_rcol XRSC $w $l $n 1 $xi -2.0] rc_vss rc_scr
     lassign $pas(XRSLS) k w l n
-    lassign [ota_rcol XRSLS $w $l $n 1 $xi -6.0] rl_vdd rl_slows
+    lassign [ota_rcol XRSLS $w $l $n 1 $xi -6.0] rl_slowl rl_slows
     # XRDG: half in each column, SENSET and REFT at the inner top ends, joined at the inner
     # bottom ends across the axis
     lassign $pas(XRDG) k w l n
@@ -409,7 +412,7 @@ proc ota_build {} {
     set ::ota_ybot [expr {[lindex $rl_b1 1] - 1.0}]
 
     # resistor ends to their drops: Via1 on the head, a Metal2 stub to the drop
-    foreach {net hd} [list VDD $rb_vdd VSC $rb_vsc SCR $rc_scr VDD $rl_vdd SLOWS $rl_slows \
+    foreach {net hd} [list VDD $rb_vdd VSC $rb_vsc SCR $rc_scr SLOWL $rl_slowl SLOWS $rl_slows \
             SENSET $rd_st REFT $rd_rt VOP $rs_vop VOM $rs_vom SENSEG $rl_sg SLOWG $rl_slg] {
         lassign $hd hx hy
         lay_via 1 $hx $hy
@@ -462,6 +465,7 @@ proc ota_build {} {
     lay_drop VDD -42.6
     lay_drop VDD 42.6 [list $ylt]
     lay_drop SLOWS 41.8
+    lay_drop SLOWL 38.9
     lay_drop IBN -34.5
     lay_drop VIP -11.0
     lay_drop VIM 11.0
