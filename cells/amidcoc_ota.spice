@@ -151,7 +151,7 @@ XMPM GATE REFD VDD VDD sg13_lv_pmos w=5u l=0.5u ng=1 ad=1.45p as=1.45p pd=10.6u 
 * below the common-mode loop's crossover, where the fast pair alone sets the loop. That error is
 * mostly the mismatch of the CMFB tails, of the CMFB mirror, of the reference fingers and of the
 * load diode; its sigma is 0.41 to 0.65 uA at GATE over the corners. The slow source XMSLS stands
-* at 3.5 to 5 uA against the sink XMSLK, so the path can take 3.6 uA off GATE and add 3.0 uA
+* at 3.5 to 5 uA against the sink XMSLK, so the path can take 3.7 uA off GATE and add 2.9 uA
 * before SLOWO leaves its range, at least 6.6 sigma each way at every corner (design notes, the
 * slow path's range).
 * 1 MOhm hides the slow pair's gate capacitance from SENSEG

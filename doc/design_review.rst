@@ -289,3 +289,8 @@ a run on that commit's sources.
      - A capacitor on the detector's diode makes the comparator read the mean slope, zero for a
        ripple; one on the power-on level keeps it low while the supply ramps.
      - ``supply_ripple_up``, ``bias_block`` (``bias_ripple_end``).
+   * - At slow_cold one mismatch sample turned the OTA's slow CMFB source off; the output common
+       mode sat 34 mV high and halved the corner.
+     - serious
+     - The slow source stands mid-range: 6.6 sigma of range each way.
+     - ``hpf_mismatch`` (``cm_*_mv``, ``slow_*_ua``), ``ota_slow_range``.

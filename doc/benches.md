@@ -10,7 +10,7 @@ digital pins are driven through 1 kOhm. Gains are taken from the input pins.
 | `offset` | operating point at 30 dB, both ranges, 30 mismatch samples a corner | `residual_mv`, `x_minus_out_p_mv`, `x_minus_out_n_mv` |
 | `leakage` | operating point at 30 dB, low range, nominal devices; each chain's resistance from +-0.1 nA | `leak_p_na`, `leak_n_na`, `leak_diff_na`, `rc_low_mohm` |
 | `hpf` | AC at each gain and range | `low_khz`, `high_khz`, `spread_low`, `spread_high`, `tap_share_pct`, `ron_rd_ohm` |
-| `hpf_mismatch` | AC at 30 dB, both ranges, 30 mismatch samples a corner | `low_khz`, `high_khz`, `settle_v` |
+| `hpf_mismatch` | AC at 30 dB, both ranges, 30 mismatch samples a corner | `low_khz`, `high_khz`, `settle_v`; at each range's operating point the outputs' common mode less VCM (`cm_low_mv`, `cm_high_mv`) and the OTA's slow common-mode source current (`slow_low_ua`, `slow_high_ua`) |
 | `gain` | AC at 100 kHz at each gain and range | `error_db` |
 | `bandwidth` | AC at 30 dB | `f3db_mhz` |
 | `ota_loop` | OTA loop gain at 0 dB, differential and common mode | `pm_dm_deg`, `pm_cm_deg`, `ron_tap_ohm`, `ron_shunt_ohm` |
@@ -26,6 +26,7 @@ digital pins are driven through 1 kOhm. Gains are taken from the input pins.
 | `steps` | transient from the operating point at 0 dB: 50 mV source common-mode step, 20 uA common-mode pulse, 50 mV differential step, 0.5 mA pulses into each rail | `cm_step_peak_mv`, `cm_step_settle_us`, `cm_pulse_peak_mv`, `cm_pulse_settle_us`, `dm_overshoot_pct`, `dm_settle_us`, `sat_low_recover_us`, `sat_high_recover_us` |
 | `ota_block` | the OTA alone, its loop opened above a microhertz by a DC servo, loaded by the gain string (32 kOhm), the pins (20 kOhm, 1 pF) and 0.3 pF | `dc_gain_db`, `gbw_mhz` (gain times frequency at 1 MHz), `unity_mhz` |
 | `ota_headroom` | the OTA as in `ota_block`, operating point; schematic only, for it reads device quantities | each first-stage device's Vds less Vdsat (`*_margin_mv`) |
+| `ota_slow_range` | the OTA as in `ota_block`, a current drawn from or pushed into the load gate GATE; with mismatch samples | XMSLS's current at the operating point (`slow_ua`) and the current either way at which the outputs' common mode has moved 10 mV (`up_ua`, `down_ua`) |
 | `a2_gain` | A2 alone with its CMFB, opened above a microhertz by a DC servo, 5 pF and 20 kOhm a side | `a0_db`, `gbw_hz` |
 | `c0_cap` | C0's two sides, AC | `c_pf` (each side), `mismatch_pct` |
 | `plain_op` | the stage in a plain testbench (no nodeset, the configuration's options), operating point at GAIN 0 and 5, both ranges (`scripts/plain_op.tcl`) | `op_iterations`, `settle_v` (each case), `stepped_cases`, `fallback_cases` |

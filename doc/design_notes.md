@@ -442,6 +442,55 @@ which is not kept in the project.
 - Drawing slip: XCAL's TopMetal1 tab, 1.64 um wide into TopVia1's 1.7 um pad, left a notch that
   the kit's DRC flagged (TM1.b); the tab is drawn at the pad's width.
 
+## The slow path's range
+
+- **What failed.** Mismatch sample 14 at slow_cold read 0.373 and 3.52 kHz (`hpf_mismatch`, CI run
+  of 3ee96b9). Its OTA held SLOWO at 1.038 V with VDD at 1.08 V, so XMSLS was off and the fast CMFB
+  pair alone held the outputs' common mode, 33.9 mV above VCM. The chains then sat about 30 mV
+  above the replica's MR1, and at slow_cold the triode units lost enough overdrive to double Rc.
+  `hpf_mismatch` now prints each sample's common mode and XMSLS's current; on the design of
+  c974685 (signoff sim, slow_cold, 30 samples, OTA, A2 and C0 extracted) the sample reads +33.9 mV
+  and 13 pA, the others -1.5 to +4.4 mV and 0.20 to 2.83 uA.
+- **Cause.** The slow path answers the first stage's common-mode current error at GATE by moving
+  XMSLS's current about the standing current of the sink XMSLK. That was 1.3 uA at slow_cold (a
+  1 um sink), against an error whose sigma is 0.52 uA, so XMSLS went off at -2.5 sigma. The other
+  way was as short: SLOWO moves only between the slow pair's tail (plus about 0.1 V) and VDD less
+  XMSLS's threshold, which through 30 kOhm gave 1.5 uA at slow_hot. With the OTA alone and a
+  current drawn from GATE until the outputs' common mode is 10 mV from VCM (a first form of
+  `ota_slow_range`, schematic, nominal devices; sigma from 200 samples), the old path answered
+  1.45 / 3.31 uA (down / up) at slow_cold and 1.70 / 1.48 uA at slow_hot: at the corners 2.8 to 5.4
+  sigma the short way, at ss_bcs_cold and ss_high_cold 2.9. With all other devices' mismatch switched off (mm_ok = 0, 100 samples,
+  slow_cold), the error's sigma splits into the CMFB tails 0.34, the reference fingers 0.26, the
+  CMFB mirror 0.22, the load diode 0.19 and the sink 0.10 uA.
+- **Attempt 1: range alone.** A source of 12 kOhm, 12 um wide, and a sink of two units gave at
+  least 6 sigma each way, but the path's transconductance more than doubled (from 14 uS) and its
+  reach with it. After the saturating pulses of `steps` the common mode rang, and its recovery from VSS
+  grew from 3.00 to 3.68 us at slow_cold (schematic OTA in the stage, five corners).
+- **Attempt 2: a smaller spread.** CMFB tails of 10/2 um copy XMB's 5/1 um at 17.7 uA, not 10 uA,
+  and cut the sigma by only 17%; a CMFB mirror of 10/1 um cut it by 4% and took 0.7 degrees off the
+  CM margin at fast_cold. Both were dropped.
+- **Fix.** XMSLS 21 um wide (seven 3 um fingers) from 8 kOhm, so that SLOWO's window covers about
+  30 uS times 0.2 V; XMSLK 2.2 um, a standing 3.5 to 5 uA mid-range; a ceiling XMSLC of about
+  12 uA (four copies of XMGD), so that an overload leaves GATE at most 8.5 uA off, within the fast
+  pair's reach; a 150 nA slow-pair tail (0.5/12 um, was 400 nA), which keeps the reach of the 14 uS
+  path; a 0.5/8 um mirror, which centres the output common mode within 1 mV of VCM. `make
+  ota-slow-range` (200 samples a corner, schematic, run on e5ce8a5) finds XMSLS at 1.9 to 6.3 uA
+  with sigma 0.41 to 0.65 uA, and the worst of the 2200 samples still answers 2.0 uA each way.
+  The nominal devices (`ota_slow_range` without samples, same run) answer at least 3.68 uA down
+  (6.6 sigma, slow_cold) and 2.91 uA up (7.0 sigma, slow_hot) at the five corners, and at least
+  6.7 sigma at the six crossings. `hpf_mismatch` (signoff
+  run of e5ce8a5, OTA, A2 and C0 extracted) reads 0.733 to 1.224 and 7.11 to 12.40 kHz, the common
+  mode -2.7 to +2.6 mV from VCM, XMSLS 2.44 to 5.79 uA.
+- **What it cost.** The slower slow pair slews SLOWO at 0.06 V/us, and at power-up SLOWO starts
+  near VDD with XMSLS off and the larger standing current uncompensated: `startup` reads 16.7 us
+  at slow_cold (was 12.4; at most 50). CM recovery from VSS reads 3.38 us at slow_hot (was 3.19 at
+  slow_cold; at most 10), from VDD 5.43 us (was 6.07). Tails of 0.5/6 and 0.5/8 um gave 13.8 and
+  14.4 us of start-up but 3.33 and 3.16 us of recovery from VSS (schematic OTA); half of XCSL to
+  VSS settled the common mode by 11 us but left 16.7 us at GAIN 5, through the differential error
+  that the ramp leaves. A faster slew at the same reach needs the slow pair degenerated, not tried.
+- In a DC sweep, ngspice's `@device[ids]` keeps the operating point's value; `ota_slow_range` reads
+  XMSLS's current as its resistor's drop.
+
 ## Offset budget
 
 The offset row draws the kit's mismatch for transistors and resistors; the kit's gate current has
