@@ -161,7 +161,14 @@ OTA, the chains, the replica and the bias cell, `amidcoc_*.toml` of kind analog)
 LVS and extraction and one row on the block, then the stage (`amidcoc.toml`). `signoff run CONFIG`
 prints one verdict as its last line, and only a last line of `SIGNOFF PASS` is signed off. While
 rows stand in `signoff/pending` it ends in `SIGNOFF OPEN`, as the stage does now.
-The `.ci/run` of the issue 26 landing is recorded at the end of this paragraph. With the chains,
+The `.ci/run` of 2026-12-25 on commit 5cea97e, in a fresh clone with an empty HOME on 8 cores,
+took 2002 s (33.4 minutes), the stage's rows 1483 s of it, and ended with exit 0: every cell
+SIGNOFF PASS, the stage SIGNOFF OPEN with 54 of 55 rows met and `plain_op_newton`, on
+`signoff/pending`, missed; each of its 55 rows printed the same text as the signoff run of e5ce8a5
+above. That is past the 30 minutes aimed at and 14 minutes more than the run of 6b31536 (1139 s,
+the stage's rows 874 s). The circuit does not account for it: run side by side on this machine
+afterwards, the designs of c974685 and 5cea97e took 237 and 229 s for `hd3` at fast_cold, 264 and
+253 s for `startup` and 180 and 186 s for `steps` at slow_cold. With the chains,
 the replica and the bias cell extracted too (`make signoff-extracted`, last run on 7388427,
 before the settle timer's power-on level and the OTA's slow path of e5ce8a5) the stage's configuration took 1302 s and ended as CI's does, every row met but
 the pending `plain_op_newton`; since then only `supply_ripple` and `supply_step` were run that way,
