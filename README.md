@@ -115,7 +115,9 @@ power-up and gain-step settling and the correctable offset; at slow_cold the mod
   `doc/benches.md`), from which Newton converges in tens of iterations; where it misses (a
   fast_cold mismatch sample now and then) ngspice steps, and where the stepping fails the AC
   benches give the fallback 60 us, past the settle pulse. Every bench that starts from an op has a
-  row on the settle pulse there.
+  row on the settle pulse there. At the crossing ff_wcs_cold, which CI does not run, 2 of 30
+  samples of `hpf_mismatch` fail the stepping and the fallback returns with the pulse still on
+  (corner near 54 kHz), on this design and on c974685 alike (`signoff/pending`, crossing_fallback).
 - **Gain and Rd networks not drawn.** A first cut from short unit resistors made the stage's
   operating point more fragile and 1.8 times as slow per iteration; both networks stay on their
   schematics (`signoff/pending`, design notes). The top level is not drawn either: the wires
