@@ -163,7 +163,7 @@ XMSLT SLOWT IBN VSS VSS sg13_lv_nmos w=0.5u l=12u ng=1 ad=0.145p as=0.145p pd=1.
 XMSLA SLOWD SLOWG SLOWT VSS sg13_lv_nmos w=20u l=4u ng=2 ad=5.8p as=5.8p pd=41.2u ps=41.2u
 XMSLB SLOWO VCM SLOWT VSS sg13_lv_nmos w=20u l=4u ng=2 ad=5.8p as=5.8p pd=41.2u ps=41.2u
 * long mirror: a low transconductance for a small offset share; narrow, so that its diode sits
-* within 45 mV of SLOWO at every corner and the output common mode within 1 mV of VCM
+* within 45 mV of SLOWO and the output common mode within 1 mV of VCM at the five corners
 XMSLD SLOWD SLOWD VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 XMSLM SLOWO SLOWD VDD VDD sg13_lv_pmos w=0.5u l=8u ng=1 ad=0.145p as=0.145p pd=1.58u ps=1.58u
 * 2.5 pF puts the slow path's reach under a tenth of the loop's crossover
@@ -180,7 +180,7 @@ XMSLS GATE SLOWO SLOWS VDD sg13_lv_pmos w=21u l=1u ng=7 ad=6.09p as=6.09p pd=46.
 XMSLK GATE IBN VSS VSS sg13_lv_nmos w=2.2u l=1u ng=1 ad=0.638p as=0.638p pd=4.98u ps=4.98u
 * the source's ceiling, about 12 uA (four fingers, each a copy of the booster-bias diode XMGD): a
 * slow path driven to its end by an overload then pushes GATE by at most 8.5 uA over the sink,
-* which the fast pair's 8.6 to 10 uA can still answer; at the standing current it sits in triode,
+* which the fast pair's 8.6 to 10.8 uA can still answer; at the standing current it sits in triode,
 * 30 to 50 mV from VDD
 XMSLC SLOWL BOOSTB VDD VDD sg13_lv_pmos w=10u l=2u ng=4 ad=2.9p as=2.9p pd=22.3u ps=22.3u
 
