@@ -170,7 +170,9 @@ SIGNOFF PASS, the stage SIGNOFF OPEN with 54 of 55 rows met and `plain_op_newton
 above. That is past the 30 minutes aimed at and 14 minutes more than the run of 6b31536 (1139 s,
 the stage's rows 874 s). The circuit does not account for it: run side by side on this machine
 afterwards, the designs of c974685 and 5cea97e took 237 and 229 s for `hd3` at fast_cold, 264 and
-253 s for `startup` and 180 and 186 s for `steps` at slow_cold. With the chains,
+253 s for `startup` and 180 and 186 s for `steps` at slow_cold. The last `.ci/run`, on 68e2f4e (the
+same circuits; a pending item, README text and two OTA comments changed since 5cea97e), took
+2396 s (39.9 minutes), the stage's rows 1774 s of it, and ended with exit 0 as above. With the chains,
 the replica and the bias cell extracted too (`make signoff-extracted`, last run on 7388427,
 before the settle timer's power-on level and the OTA's slow path of e5ce8a5) the stage's configuration took 1302 s and ended as CI's does, every row met but
 the pending `plain_op_newton`; since then only `supply_ripple` and `supply_step` were run that way,
